@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""Carrier envelope figures from ngspice transients"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CARRIER_HZ = 2.44e9
+TARGET_OUTPUT_V = 0.224
+WINDOW_CYCLES = 4
+SAMPLES_PER_CYCLE = 32
+BAND_DB = 1.0
+SETTLED_DB = 0.2
+SETTLED_WINDOW_S = 100e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no vector {name} (have {', '.join(table)})")
+    return table[name]
+
+
+def envelope(time, value, carrier_hz=CARRIER_HZ, cycles=WINDOW_CYCLES):
+    """Amplitude at the carrier over windows of whole cycles, one cycle apart.
+
+    Returns the window centres and the amplitudes.
+    """
+    period = 1.0 / carrier_hz
+    step = period / SAMPLES_PER_CYCLE
+    count = int(np.floor((time[-1] - time[0]) / step)) + 1
+    grid = time[0] + step * np.arange(count)
+    samples = np.interp(grid, time, value)
+    length = cycles * SAMPLES_PER_CYCLE
+    if count < length:
+        raise MeasureError("the record is shorter than one window")
+    phasor = samples * np.exp(-2j * np.pi * carrier_hz * grid)
+    cumulative = np.concatenate(([0], np.cumsum(phasor)))
+    starts = np.arange(0, count - length + 1, SAMPLES_PER_CYCLE)
+    amplitude = 2 * np.abs(cumulative[starts + length] - cumulative[starts]) / length
+    centres = grid[starts] + (length - 1) * step / 2
+    return centres, amplitude
+
+
+def gain_db(output_amplitude, source_amplitude):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(2 * output_amplitude / source_amplitude)
+
+
+def crossing(time, value, level, rising, after=None):
+    """First time the value crosses the level in the given sense."""
+    above = value > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    for index in edges:
+        if above[index + 1] != rising:
+            continue
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after is None or at > after:
+            return at
+    sense = "rising" if rising else "falling"
+    raise MeasureError(f"no {sense} crossing of {level:.3g}" + (f" after {after:.4g} s" if after else ""))
+
+
+def compression(table, source="v_source", output="v_out", target=TARGET_OUTPUT_V, settle=5e-9):
+    time = column(table, "time")
+    centres, source_amplitude = envelope(time, column(table, source))
+    _, output_amplitude = envelope(time, column(table, output))
+    valid = (centres > time[0] + settle) & (source_amplitude > 0)
+    centres, source_amplitude, output_amplitude = centres[valid], source_amplitude[valid], output_amplitude[valid]
+    gain = gain_db(output_amplitude, source_amplitude)
+
+    small = output_amplitude <= 0.3 * target
+    if small.sum() < 3:
+        raise MeasureError("fewer than three windows below 0.3 of the target output")
+    reference = float(np.median(gain[small]))
+    reached = np.flatnonzero(output_amplitude >= target)
+    if reached.size == 0:
+        raise MeasureError(f"the output never reaches {target} V (largest {output_amplitude.max():.4g} V)")
+    first = reached[0]
+    at_target = float(np.interp(target, output_amplitude[first - 1:first + 1], gain[first - 1:first + 1])) \
+        if first > 0 else float(gain[first])
+    return {
+        "small_signal_db": reference,
+        "target_gain_db": at_target,
+        "compression_db": abs(reference - at_target),
+        "expands": at_target > reference,
+    }
+
+
+def chain(table, source="v_source", woken="v_out", reference="v_reference", power_down="v_power_down",
+          ready="v_ready", supply="v_supply", release_after=0.0):
+    time = column(table, "time")
+    half = float(np.median(column(table, supply))) / 2
+    release = crossing(time, column(table, power_down), half, rising=False, after=release_after)
+    ready_at = crossing(time, column(table, ready), half, rising=True, after=release)
+
+    centres, source_amplitude = envelope(time, column(table, source))
+    _, woken_amplitude = envelope(time, column(table, woken))
+    _, reference_amplitude = envelope(time, column(table, reference))
+    if np.any(source_amplitude <= 0) or np.any(reference_amplitude <= 0):
+        raise MeasureError("the source or the reference has no carrier")
+
+    with np.errstate(divide="ignore"):
+        difference = 20 * np.log10(woken_amplitude / reference_amplitude)
+    end = centres[-1]
+    last = centres >= end - SETTLED_WINDOW_S
+    if centres[0] > end - SETTLED_WINDOW_S or last.sum() < 3:
+        raise MeasureError("the record is shorter than the settled window")
+    spread = float(np.max(np.abs(difference[last])))
+    if spread > SETTLED_DB:
+        raise MeasureError(f"woken and reference copies differ by {spread:.3f} dB over the last 100 ns")
+
+    after = centres > release
+    outside = np.flatnonzero(after & ~(np.abs(difference) <= BAND_DB))
+    if outside.size == 0:
+        raise MeasureError("the envelope is never outside the band after the release")
+    window = WINDOW_CYCLES / CARRIER_HZ
+    last_outside = centres[outside[-1]] + window / 2
+
+    ready_difference = float(np.interp(ready_at, centres, difference))
+    gain = gain_db(woken_amplitude[last], source_amplitude[last])
+    return {
+        "gain_db": float(np.median(gain)),
+        "wake_ns": (last_outside - release) * 1e9,
+        "ready_ns": (ready_at - release) * 1e9,
+        "ready_error_db": abs(ready_difference),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["compression", "chain"])
+    parser.add_argument("table", help="wrdata file with a header line")
+    parser.add_argument("--release-after", type=float, default=0.0,
+                        help="chain: take the first release of power_down after this time, in s")
+    args = parser.parse_args(argv)
+    try:
+        print(f"envelope: reading {args.table}")
+        table = read_table(args.table)
+        if args.kind == "compression":
+            result = compression(table)
+            if result.pop("expands"):
+                print("envelope: the gain expands at the target output")
+        else:
+            result = chain(table, release_after=args.release_after)
+    except MeasureError as error:
+        print(f"envelope: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import envelope
+
+F = envelope.CARRIER_HZ
+
+
+def table_file(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    return path
+
+
+def test_envelope_of_known_tone():
+    time = np.arange(0, 20e-9, 5e-12)
+    centres, amplitude = envelope.envelope(time, 0.3 * np.sin(2 * np.pi * F * time + 0.4))
+    assert np.allclose(amplitude, 0.3, rtol=2e-3)
+
+
+def test_envelope_follows_a_step():
+    time = np.arange(0, 40e-9, 5e-12)
+    amplitude_in = np.where(time < 20e-9, 0.1, 0.2)
+    centres, amplitude = envelope.envelope(time, amplitude_in * np.cos(2 * np.pi * F * time))
+    assert amplitude[centres < 18e-9].mean() == pytest.approx(0.1, rel=5e-3)
+    assert amplitude[centres > 22e-9].mean() == pytest.approx(0.2, rel=5e-3)
+
+
+def test_envelope_rejects_other_frequencies():
+    time = np.arange(0, 20e-9, 5e-12)
+    _, amplitude = envelope.envelope(time, 0.3 * np.sin(2 * np.pi * 2 * F * time))
+    assert amplitude.max() < 0.01
+
+
+def compression_case(gain_small, drop_db):
+    """Source ramps; the gain falls by drop_db times the square of output over 0.224 V."""
+    time = np.arange(0, 120e-9, 5e-12)
+    output = np.linspace(0.005, 1.3 * envelope.TARGET_OUTPUT_V, time.size)
+    ideal = output * 10 ** (drop_db * (output / envelope.TARGET_OUTPUT_V) ** 2 / 20)
+    source = 2 * ideal / gain_small
+    carrier = np.sin(2 * np.pi * F * time)
+    return {"time": time, "v_source": source * carrier, "v_out": output * carrier}
+
+
+@pytest.mark.parametrize("drop", [0.5, 2.0])
+def test_compression_known_drop(drop):
+    result = envelope.compression(compression_case(gain_small=8.0, drop_db=drop))
+    assert result["small_signal_db"] == pytest.approx(20 * np.log10(8.0), abs=0.15)
+    assert result["compression_db"] == pytest.approx(drop, abs=0.2)
+
+
+def test_compression_expansion_is_not_hidden():
+    case = compression_case(gain_small=8.0, drop_db=-1.5)
+    result = envelope.compression(case)
+    assert result["expands"]
+    assert result["compression_db"] == pytest.approx(1.5, abs=0.2)
+
+
+def test_compression_fails_below_target():
+    case = compression_case(gain_small=8.0, drop_db=0.0)
+    case["v_out"] = case["v_out"] * 0.5
+    with pytest.raises(envelope.MeasureError, match="never reaches"):
+        envelope.compression(case)
+
+
+def chain_case(wake, release_ns=100.0, ready_ns=312.0, end_ns=900.0, final_error_db=0.0, tau_ns=40.0):
+    time = np.arange(0, end_ns * 1e-9, 10e-12)
+    supply = np.full_like(time, 1.8)
+    power_down = np.where(time < release_ns * 1e-9, 1.8, 0.0)
+    ready = np.where(time < (release_ns + ready_ns) * 1e-9, 0.0, 1.8)
+    source = 0.03
+    reference = 0.2
+    # The woken copy rises exponentially, and crosses the 1 dB band at wake_ns after the release.
+    start = (release_ns + wake) * 1e-9 - tau_ns * 1e-9 * np.log(1 / (1 - 10 ** (-1 / 20)))
+    rise = np.where(time > start, 1 - np.exp(-(time - start) / (tau_ns * 1e-9)), 0.0)
+    woken = reference * rise * 10 ** (final_error_db / 20)
+    carrier = np.sin(2 * np.pi * F * time)
+    return {"time": time, "v_source": source * carrier, "v_out": woken * carrier,
+            "v_reference": reference * carrier, "v_power_down": power_down, "v_ready": ready,
+            "v_supply": supply}
+
+
+@pytest.mark.parametrize("wake", [150.0, 300.0])
+def test_chain_wake_time(wake):
+    result = envelope.chain(chain_case(wake))
+    assert result["wake_ns"] == pytest.approx(wake, abs=2.0)
+    assert result["ready_ns"] == pytest.approx(312.0, abs=0.5)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(2 * 0.2 / 0.03), abs=0.05)
+
+
+def test_chain_ready_error_sign_and_size():
+    early = envelope.chain(chain_case(wake=350.0, tau_ns=30.0))
+    late = envelope.chain(chain_case(wake=150.0))
+    assert early["ready_error_db"] > 1.0
+    assert late["ready_error_db"] < 0.05
+
+
+def test_chain_release_after_skips_first_release():
+    case = chain_case(wake=200.0, release_ns=500.0)
+    case["v_power_down"] = np.where((case["time"] > 50e-9) & (case["time"] < 150e-9), 0.0, case["v_power_down"])
+    result = envelope.chain(case, release_after=300e-9)
+    assert result["wake_ns"] == pytest.approx(200.0, abs=2.0)
+
+
+def test_chain_unsettled_reference_gives_no_value():
+    with pytest.raises(envelope.MeasureError, match="differ"):
+        envelope.chain(chain_case(wake=200.0, final_error_db=0.5))
+
+
+def test_read_table_round_trip(tmp_path):
+    case = chain_case(wake=200.0)
+    table = envelope.read_table(table_file(tmp_path / "c.txt", case))
+    assert set(table) == set(case)
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    assert envelope.main(["chain", str(tmp_path / "none.txt")]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_truncated_table_fails(capsys):
+    case = Path(__file__).parent / "cases" / "truncated_chain.txt"
+    assert envelope.main(["chain", str(case)]) == 1
+    assert "envelope:" in capsys.readouterr().err
+
+
+def test_missing_vector_fails(tmp_path, capsys):
+    case = chain_case(wake=200.0)
+    del case["v_ready"]
+    assert envelope.main(["chain", str(table_file(tmp_path / "c.txt", case))]) == 1
+    assert "no vector v_ready" in capsys.readouterr().err
