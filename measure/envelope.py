@@ -38,9 +38,11 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice can write a breakpoint twice; keep the later sample
+    keep = np.append(np.diff(time) > 0, True)
+    return {name: data[keep, index] for index, name in enumerate(names)}
 
 
 def column(table, name):
