@@ -129,8 +129,15 @@ def chain(table, source="v_source", woken="v_out", reference="v_reference", powe
     centres, source_amplitude = envelope(time, column(table, source))
     _, woken_amplitude = envelope(time, column(table, woken))
     _, reference_amplitude = envelope(time, column(table, reference))
-    if np.any(source_amplitude <= 0) or np.any(reference_amplitude <= 0):
-        raise MeasureError("the source or the reference has no carrier")
+
+    # judge only what follows the release
+    kept = centres > release
+    centres, source_amplitude = centres[kept], source_amplitude[kept]
+    woken_amplitude, reference_amplitude = woken_amplitude[kept], reference_amplitude[kept]
+    if centres.size == 0:
+        raise MeasureError("the record ends at the release")
+    if np.any(source_amplitude <= 1e-9) or np.any(reference_amplitude <= 1e-9):
+        raise MeasureError("the source or the reference has no carrier after the release")
 
     with np.errstate(divide="ignore"):
         difference = 20 * np.log10(woken_amplitude / reference_amplitude)
@@ -142,8 +149,7 @@ def chain(table, source="v_source", woken="v_out", reference="v_reference", powe
     if spread > SETTLED_DB:
         raise MeasureError(f"woken and reference copies differ by {spread:.3f} dB over the last 100 ns")
 
-    after = centres > release
-    outside = np.flatnonzero(after & ~(np.abs(difference) <= BAND_DB))
+    outside = np.flatnonzero(~(np.abs(difference) <= BAND_DB))
     if outside.size == 0:
         raise MeasureError("the envelope is never outside the band after the release")
     window = WINDOW_CYCLES / CARRIER_HZ

@@ -1,8 +1,8 @@
 // GERSA wake-up sequencer
 
 module gersa_seq #(
-    parameter int CHARGE_CYCLES = 4,
-    parameter int ENABLE_CYCLES = 2,
+    parameter int CHARGE_CYCLES = 3,
+    parameter int ENABLE_CYCLES = 3,
     parameter int READY_CYCLES  = 1
 ) (
     input  logic clk,

@@ -135,3 +135,19 @@ def test_missing_vector_fails(tmp_path, capsys):
     del case["v_ready"]
     assert envelope.main(["chain", str(table_file(tmp_path / "c.txt", case))]) == 1
     assert "no vector v_ready" in capsys.readouterr().err
+
+
+def test_chain_tone_starting_before_the_release():
+    case = chain_case(wake=200.0, release_ns=300.0)
+    silent = case["time"] < 250e-9
+    for name in ("v_source", "v_out", "v_reference"):
+        case[name] = np.where(silent, 0.0, case[name])
+    result = envelope.chain(case)
+    assert result["wake_ns"] == pytest.approx(200.0, abs=2.0)
+
+
+def test_chain_without_reference_carrier_fails():
+    case = chain_case(wake=200.0)
+    case["v_reference"] = np.zeros_like(case["time"])
+    with pytest.raises(envelope.MeasureError, match="no carrier"):
+        envelope.chain(case)
