@@ -7,8 +7,8 @@ GERSA wake-up of the whole macro against an enabled reference copy
 vclk clk_drive 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
 rclk clk_drive clk 100
 
-* Wake once, sleep 226 ns, then the measured release 1 ns after a clock edge (626.5 ns)
-vpower_down power_down_drive 0 pwl(0 {vdd} 63.5n {vdd} 64.5n 0 400n 0 401n {vdd} 626n {vdd} 627n 0)
+* Wake once to ready, sleep 156 ns, then the measured release 1 ns after a clock edge (626.5 ns)
+vpower_down power_down_drive 0 pwl(0 {vdd} 63.5n {vdd} 64.5n 0 470n 0 471n {vdd} 626n {vdd} 627n 0)
 rpower_down power_down_drive power_down 100
 
 * -25 dBm tone from 600 ns, the same EMF behind 50 ohm for both copies

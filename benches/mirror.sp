@@ -1,13 +1,7 @@
 GERSA bias mirror error, both stages biased from gersa_bias
 vsupply vdd 0 {vdd}
 
-* enabled, filters settled
-vpower_down power_down_drive 0 0
-rpower_down power_down_drive power_down 100
-vfast_charge fast_charge_drive 0 0
-rfast_charge fast_charge_drive fast_charge 100
-vstage_enable stage_enable_drive 0 {vdd}
-rstage_enable stage_enable_drive stage_enable 100
+.include benches/enabled.inc
 
 xbias vdd 0 power_down iref_bias gersa_bias
 vmeter_iref iref iref_bias 0

@@ -45,8 +45,10 @@ First review
    * - R4
      - ready rose before the amplifier had settled.
      - medium
-     - A SETTLE state follows ENABLE. The chain bench prints the gain
-       error at the ready edge, and the project holds it to 1 dB.
+     - A SETTLE state follows ENABLE. READY_CYCLES is 3, set from the
+       settling measured at ss_cold, so ready rises 375 ns after the
+       release. The chain bench prints the gain error at the ready edge,
+       and the project holds it to 1 dB.
      - chain (ready_error and ready_time rows) at every corner.
    * - R5
      - An AND clock gate let a release while clk is high make a rising
@@ -124,9 +126,9 @@ Second reading
      - No bench entered power-down after a burst, so a slowly re-armed
        start-up circuit or charge left on bias nodes went unseen.
      - medium
-     - The chain bench wakes the macro once, sleeps it for 218 ns and
-       measures the second release. The supply bench runs active first
-       and takes pd_ua from the power-down that follows.
+     - The chain bench wakes the macro once to ready, sleeps it for
+       156 ns and measures the second release. The supply bench runs
+       active first and takes pd_ua from the power-down that follows.
      - chain and supply at every corner they run.
    * - 4
      - Nothing held the ready flag to its meaning.

@@ -38,8 +38,10 @@ The coils Lin, L1 and L2 are placed outside the core, with a Q of 10.
 
 The macro's ports are rf_in, rf_out, vdd, vss, clk, power_down and ready.
 power_down must be held high while vdd ramps, because the sequencer has no
-power-on reset. Each wake-up takes ten clock edges from the release of
-power_down to ready (about 312 ns at 32 MHz).
+power-on reset. Each wake-up takes twelve clock edges from the release of
+power_down to ready (375 ns at 32 MHz): two for the reset synchroniser, one
+to leave reset, two with the bias charging, four with the stages enabled
+and fast_charge still closed, and three to settle.
 
 Every bench feeds the macro through a supply lead of 1 nH and 0.5 ohm and a
 ground lead of 0.1 nH and 0.05 ohm, which is the supply impedance the macro is
