@@ -49,7 +49,42 @@ designed for.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout has been drawn
+yet), in the run `signoff run signoff/gersa.toml` of 21 December 2026, whose
+verdict was SIGNOFF OPEN. "Worst" is the worst of the five corners of
+signoff/corners.toml (tt, ss_hot, ss_cold, ff_hot, ff_cold), and the corner
+is named beside it.
+
+| Figure | Bench | Limit | Typical (tt) | Worst |
+|---|---|---|---|---|
+| Gain of the whole macro after wake-up, -25 dBm tone | chain | at least 9 dB | 20.9 dB | 19.4 dB (ss_cold) |
+| S21 at 2.44 GHz | sparams | at least 9 dB | 19.8 dB | 18.3 dB (ss_cold) |
+| Worst S11, 2.40 to 2.48 GHz | sparams | at most -7 dB | -18.9 dB | -13.7 dB (ss_hot) |
+| Worst S12, 2.40 to 2.48 GHz (stretch) | sparams | at most -30 dB | -36.8 dB | -35.9 dB (ss_hot) |
+| Least Rollett K, 10 MHz to 10 GHz | sparams | above 1 | 2.94 | 2.62 (ff_hot) |
+| Greatest \|delta\|, 10 MHz to 10 GHz | sparams | below 1 | 0.67 | 0.70 (ss_hot) |
+| Gain change from -40 to 85 C | tempco | at most 2 dB | 1.66 dB | tt only |
+| S21 over ten mismatch samples | sparams | at least 9 dB | 18.8 dB (worst sample) | tt only |
+| Gain compression at -3 dBm output | compression | at most 1 dB | 0.31 dB | 0.38 dB (ss_cold) |
+| Wake-up, release to within 1 dB of settled | chain | at most 400 ns | 224 ns | 356 ns (ss_cold) |
+| Ready edge after the release | chain | at most 400 ns | 374 ns | 375 ns (ss_cold) |
+| Gain error at the ready edge | chain | at most 1 dB | 0.06 dB | 0.73 dB (ss_cold) |
+| Power-down supply current | supply | at most 2 uA at ff_hot | 0.006 uA | 0.15 uA (ff_hot) |
+| Active supply current | supply | at most 16 mA at tt | 8.71 mA | tt only |
+| Bias current after start-up | startup | at least 20 uA | 83.0 uA | 53.2 uA (ss_cold) |
+| Bias mirror error, untrimmed (reported) | mirror | none | mean 10.5 %, sigma 6.7 % over ten samples | tt only |
+
+The chain's gain sits about 1 dB above S21. The -25 dBm tone drives the
+output to about -4 dBm, and in the chain run at tt the enabled reference
+copy's gain rose by about 0.9 dB in the 550 ns after the tone started, so
+most of the difference is the bias moving with the signal. The transient's
+step adds about 0.2 dB, as the compression bench showed when it was run at
+two step sizes.
+
+The ready edge and the gain error at it are the project's own rows, which
+hold ready to its meaning. The envelope model, the sequencer's own benches
+and flow, and the layouts are not built yet, so their rows are open and
+listed in signoff/pending.
 
 ## Using it
 
