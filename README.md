@@ -116,6 +116,6 @@ make check
 
 ## Documents
 
-- doc/design_review.rst: the cases found in the plan, their fixes and the
-  benches that cover them.
-- doc/notes/: design failures met on the way, with their cause and fix.
+The folder doc/ holds the design review, with each case found in the plan,
+its fix and the bench that covers it, and one design note for each failure
+met on the way, with its cause and fix.
