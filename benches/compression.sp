@@ -20,5 +20,16 @@ tran 5p 112n 0 5p
 let v_source = v(source_emf)
 let v_out = v(rf_out)
 wrdata envelope.txt v_source v_out
+
+* voltages across the RF devices, drains above vdd included
+let input_cascode_ds = v(xdut.drain1) - v(xdut.xlna.cas_src)
+let input_cascode_dg = v(xdut.drain1) - v(xdut.vb_cas1)
+let input_source_ds = v(xdut.xlna.cas_src)
+let input_source_dg = v(xdut.xlna.cas_src) - v(xdut.gate1)
+let driver_cascode_ds = v(xdut.drain2) - v(xdut.xdrv.mid)
+let driver_cascode_dg = v(xdut.drain2) - v(xdut.vb_cas2)
+let driver_source_ds = v(xdut.xdrv.mid)
+let driver_source_dg = v(xdut.xdrv.mid) - v(xdut.gate2)
+wrdata stress.txt input_cascode_ds input_cascode_dg input_source_ds input_source_dg driver_cascode_ds driver_cascode_dg driver_source_ds driver_source_dg
 .endc
 .end

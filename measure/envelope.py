@@ -116,7 +116,17 @@ def compression(table, source="v_source", output="v_out", target=TARGET_OUTPUT_V
         "target_gain_db": at_target,
         "compression_db": abs(reference - at_target),
         "expands": at_target > reference,
+        "target_time": float(centres[first]),
     }
+
+
+def stress(table, until):
+    """Largest value of every column up to a time, such as a device voltage up to the target output."""
+    time = column(table, "time")
+    before = time <= until
+    if before.sum() < 2:
+        raise MeasureError(f"no samples before {until:.4g} s")
+    return {name: float(np.max(values[before])) for name, values in table.items() if name != "time"}
 
 
 def chain(table, source="v_source", woken="v_out", reference="v_reference", power_down="v_power_down",
@@ -171,6 +181,8 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata file with a header line")
     parser.add_argument("--release-after", type=float, default=0.0,
                         help="chain: take the first release of power_down after this time, in s")
+    parser.add_argument("--stress", help="compression: wrdata file of device voltages, whose maxima up to "
+                                         "the target output are printed in V")
     args = parser.parse_args(argv)
     try:
         print(f"envelope: reading {args.table}")
@@ -179,6 +191,11 @@ def main(argv=None):
             result = compression(table)
             if result.pop("expands"):
                 print("envelope: the gain expands at the target output")
+            until = result.pop("target_time") + WINDOW_CYCLES / CARRIER_HZ / 2
+            if args.stress:
+                print(f"envelope: reading {args.stress}")
+                for name, value in stress(read_table(args.stress), until).items():
+                    result[f"{name}_max_v"] = value
         else:
             result = chain(table, release_after=args.release_after)
     except MeasureError as error:

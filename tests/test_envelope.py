@@ -151,3 +151,24 @@ def test_chain_without_reference_carrier_fails():
     case["v_reference"] = np.zeros_like(case["time"])
     with pytest.raises(envelope.MeasureError, match="no carrier"):
         envelope.chain(case)
+
+
+def test_stress_stops_at_the_target():
+    time = np.linspace(0, 100e-9, 1001)
+    table = {"time": time, "ramp_ds": time * 1e7, "flat_dg": np.full_like(time, 0.4)}
+    maxima = envelope.stress(table, 50e-9)
+    assert maxima["ramp_ds"] == pytest.approx(0.5)
+    assert maxima["flat_dg"] == pytest.approx(0.4)
+
+
+def test_compression_gives_the_target_time():
+    result = envelope.compression(compression_case(gain_small=8.0, drop_db=0.5))
+    # the output rises linearly from 5 mV to 1.3 times the target over 120 ns
+    expected = 120e-9 * (envelope.TARGET_OUTPUT_V - 0.005) / (1.3 * envelope.TARGET_OUTPUT_V - 0.005)
+    assert result["target_time"] == pytest.approx(expected, abs=2e-9)
+
+
+def test_stress_before_the_record_fails():
+    table = {"time": np.linspace(10e-9, 20e-9, 11), "ramp_ds": np.zeros(11)}
+    with pytest.raises(envelope.MeasureError):
+        envelope.stress(table, 5e-9)
