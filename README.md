@@ -74,6 +74,12 @@ is named beside it.
 | Bias current after start-up | startup | at least 20 uA | 83.0 uA | 53.2 uA (ss_cold) |
 | Bias mirror error, untrimmed (reported) | mirror | none | mean 10.5 %, sigma 6.7 % over ten samples | tt only |
 
+Up to -3 dBm output, the largest drain-source voltage across any RF device
+is 1.68 V and the largest drain-gate voltage 0.96 V, both on the driver's
+cascode at ff_cold (compression bench, the same schematic netlists). The
+drains swing above vdd, so these stay within the 1.98 V that the supply range
+puts on the core anyway.
+
 The chain's gain sits about 1 dB above S21. The -25 dBm tone drives the
 output to about -4 dBm, and in the chain run at tt the enabled reference
 copy's gain rose by about 0.9 dB in the 550 ns after the tone started, so
