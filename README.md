@@ -77,8 +77,8 @@ is named beside it.
 Up to -3 dBm output, the largest drain-source voltage across any RF device
 is 1.68 V and the largest drain-gate voltage 0.96 V, both on the driver's
 cascode at ff_cold (compression bench, the same schematic netlists). The
-drains swing above vdd, so these stay within the 1.98 V that the supply range
-puts on the core anyway.
+drains swing above vdd, but no device sees more than 1.98 V, the top of the
+supply range.
 
 The chain's gain sits about 1 dB above S21. The -25 dBm tone drives the
 output to about -4 dBm, and in the chain run at tt the enabled reference
