@@ -1,6 +1,5 @@
 GERSA wake-up of the whole macro against an enabled reference copy
-.include spice/gersa.spice
-.include spice/gersa_rf.spice
+.include benches/blocks.inc
 .include benches/leads.inc
 
 * 32 MHz clock, rising edges centred at 0.5 ns + k 31.25 ns

@@ -1,5 +1,5 @@
 GERSA gain compression, one transient with a rising input envelope
-.include spice/gersa_rf.spice
+.include benches/blocks.inc
 .include benches/leads.inc
 .include benches/enabled.inc
 

@@ -1,4 +1,5 @@
 GERSA bias mirror error, both stages biased from gersa_bias
+.include benches/blocks.inc
 vsupply vdd 0 {vdd}
 
 .include benches/enabled.inc

@@ -1,5 +1,5 @@
 GERSA S-parameters, 10 MHz to 10 GHz and the 2.4 GHz band
-.include spice/gersa_rf.spice
+.include benches/blocks.inc
 .include benches/leads.inc
 .include benches/enabled.inc
 

@@ -1,4 +1,5 @@
 GERSA bias start-up after a 10 us supply ramp
+.include benches/blocks.inc
 * Copy a ramps with power_down low. Copy b is held in power-down during the ramp and released at 11 us.
 
 vsupply supply 0 pwl(0 0 10u {vdd})

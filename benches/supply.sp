@@ -1,6 +1,5 @@
 GERSA supply current, active and then in power-down
-.include spice/gersa.spice
-.include spice/gersa_rf.spice
+.include benches/blocks.inc
 .include benches/leads.inc
 
 vclk clk_drive 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)

@@ -1,5 +1,5 @@
 GERSA gain over temperature at the carrier
-.include spice/gersa_rf.spice
+.include benches/blocks.inc
 .include benches/leads.inc
 .include benches/enabled.inc
 
