@@ -137,3 +137,133 @@ Second reading
        the magnitude of the gain error at the ready edge at most 1 dB,
        and ready within 400 ns of the release.
      - chain (ready_error, ready_time) at every corner.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was read as netlists and waveforms, and run at
+phases, corners and mismatch draws that the project's own benches did not
+reach. The table keeps each case with the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Instances of gersa_bias named with braces and other symbols past z
+       broke xschem's property block, so two unit fingers netlisted at
+       W = 1 um.
+     - high
+     - Each row of unit devices is one xschem instance array, and names
+       hold letters, digits and underscores only.
+     - tests/test_bias_netlist.py reads build/xschem/gersa_bias.spice and
+       checks every unit finger's W, L and nf and each row's count. LVS
+       of gersa_bias.
+   * - C2
+     - The chain bench's two copies shared their supply and ground leads,
+       so the reference's gain rose 0.9 dB when the woken copy turned on,
+       and a free time step added 0.27 dB.
+     - high
+     - The reference copy has its own leads, and the chain transient
+       steps at 20 ps throughout. The README's paragraph on the chain gain
+       is corrected.
+     - chain at every corner.
+   * - C3
+     - A release just before a rising clock edge leaves the least settling
+       time before ready, and gave 0.94 dB of gain error at ss_cold.
+     - high
+     - The chain bench measures a release 1 ns after and one 2 ns before
+       a rising edge in one transient and prints the worse of each
+       figure. The bias path settles faster (design note "Bias settling
+       after stage_enable").
+     - chain (ready_error, ready_time, wake) at every corner, both
+       releases.
+   * - C4
+     - At ff, 1.98 V, 85 C with high passives the supply bench never woke
+       under its 1 ns step ceiling.
+     - medium
+     - Every transient that simulates the sequencer's cells steps at
+       50 ps or less while the clock runs. The supply bench prints
+       ready_ns, so a sequence that does not finish voids the run.
+     - supply and chain at every corner. The supply bench at that
+       crossing with a 25 ps ceiling gave the same figures (design note
+       "Sequencer time step").
+   * - C5
+     - The compression bench ramped 40 dB in 100 ns and read the gain
+       while the driver's bias still followed the carrier.
+     - medium
+     - The envelope rises fast to about 10 dB below the target and then
+       at 0.0052 dB/ns through every corner's target (design note
+       "Compression ramp rate").
+     - compression at every corner.
+   * - C6
+     - iref followed the supply, because the Kx device's drain sat one
+       PMOS diode below vdd.
+     - medium
+     - See the design note "Bias core supply rejection".
+     - startup and sparams swept over the supply at tt, ss_cold and
+       ff_hot, recorded in that note.
+   * - C7
+     - The stages drew 8.71 mA at tt against the 8.0 mA of the block
+       budgets.
+     - low
+     - The supply bench prints stage1_ma, stage2_ma and bias_ma, and
+       three rows hold them to 2.0, 5.5 and 0.5 mA at tt. The replica
+       ratios were set to meet them (design note "Stage currents").
+     - supply at tt (stage1_current, stage2_current, bias_current).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The finer steps made chain and supply too long to run.
+     - high
+     - chain starts 64 ns before its first release and measures both
+       release phases in one transient of 1.73 us. supply keeps about
+       1 us of each state. compression ramps fast to about 10 dB below
+       the target. Each bench's `minutes` is set from its run time at
+       ss_cold (design note "Bench run times").
+     - CI's printed time.
+   * - D2
+     - The mirror's own configuration could not build the supply deck,
+       because gersa_seq was undefined.
+     - medium
+     - benches/blocks.inc includes the sequencer's netlist with the leaf
+       netlists and the two SPICE levels, and every deck includes it.
+     - signoff/gersa_mirror.toml in CI.
+   * - D3
+     - A circuit fault in a drawn block's schematic never reaches its row,
+       because the row simulates the extraction.
+     - medium
+     - The start-up fault patches the schematic and the layout script
+       alike, and its build step remakes both.
+     - The faults check of signoff/gersa_bias.toml.
+   * - D4
+     - The wake-up budget was mis-summed, and its extraction allowance let
+       ready_error fail.
+     - medium
+     - The budget follows the sequencer's twelve edges, and the allowance
+       is 0.5 dB of gain error at ready on the schematic at both release
+       phases, 0.3 dB for extraction.
+     - chain (ready_error at both phases) on the schematic before drawing
+       and on the extraction.
+   * - D5
+     - The supply-sensitivity budgets contradicted each other.
+     - low
+     - iref within 1.5 % over the supply, and the rest of the 0.5 dB of
+       S21 in the replicas' and stages' own supply rejection.
+     - The supply sweep in the design note "Bias core supply rejection".

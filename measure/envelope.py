@@ -129,31 +129,40 @@ def stress(table, until):
     return {name: float(np.max(values[before])) for name, values in table.items() if name != "time"}
 
 
-def chain(table, source="v_source", woken="v_out", reference="v_reference", power_down="v_power_down",
-          ready="v_ready", supply="v_supply", release_after=0.0):
+def wake(table, source="v_source", woken="v_out", reference="v_reference", power_down="v_power_down",
+         ready="v_ready", supply="v_supply", release_after=0.0):
+    """Figures of the first release of power_down after a time, up to the next power-down."""
     time = column(table, "time")
     half = float(np.median(column(table, supply))) / 2
-    release = crossing(time, column(table, power_down), half, rising=False, after=release_after)
+    control = column(table, power_down)
+    release = crossing(time, control, half, rising=False, after=release_after)
+    try:
+        end = crossing(time, control, half, rising=True, after=release)
+    except MeasureError:
+        end = time[-1]
     ready_at = crossing(time, column(table, ready), half, rising=True, after=release)
+    if ready_at >= end:
+        raise MeasureError(f"ready does not rise before power-down returns at {end:.4g} s")
 
     centres, source_amplitude = envelope(time, column(table, source))
     _, woken_amplitude = envelope(time, column(table, woken))
     _, reference_amplitude = envelope(time, column(table, reference))
 
-    # judge only what follows the release
-    kept = centres > release
+    # judge only the windows between the release and the next power-down
+    window = WINDOW_CYCLES / CARRIER_HZ
+    kept = (centres > release) & (centres + window / 2 <= end)
     centres, source_amplitude = centres[kept], source_amplitude[kept]
     woken_amplitude, reference_amplitude = woken_amplitude[kept], reference_amplitude[kept]
     if centres.size == 0:
-        raise MeasureError("the record ends at the release")
+        raise MeasureError("no envelope window follows the release")
     if np.any(source_amplitude <= 1e-9) or np.any(reference_amplitude <= 1e-9):
         raise MeasureError("the source or the reference has no carrier after the release")
 
     with np.errstate(divide="ignore"):
         difference = 20 * np.log10(woken_amplitude / reference_amplitude)
-    end = centres[-1]
-    last = centres >= end - SETTLED_WINDOW_S
-    if centres[0] > end - SETTLED_WINDOW_S or last.sum() < 3:
+    last_centre = centres[-1]
+    last = centres >= last_centre - SETTLED_WINDOW_S
+    if centres[0] > last_centre - SETTLED_WINDOW_S or last.sum() < 3:
         raise MeasureError("the record is shorter than the settled window")
     spread = float(np.max(np.abs(difference[last])))
     if spread > SETTLED_DB:
@@ -162,7 +171,6 @@ def chain(table, source="v_source", woken="v_out", reference="v_reference", powe
     outside = np.flatnonzero(~(np.abs(difference) <= BAND_DB))
     if outside.size == 0:
         raise MeasureError("the envelope is never outside the band after the release")
-    window = WINDOW_CYCLES / CARRIER_HZ
     last_outside = centres[outside[-1]] + window / 2
 
     ready_difference = float(np.interp(ready_at, centres, difference))
@@ -175,12 +183,29 @@ def chain(table, source="v_source", woken="v_out", reference="v_reference", powe
     }
 
 
+WORST = {"gain_db": min, "wake_ns": max, "ready_ns": max, "ready_error_db": max}
+
+
+def chain(table, release_after=(0.0,)):
+    """The worse of each figure over several releases, with each release's own figures."""
+    if not release_after:
+        raise MeasureError("no release to measure")
+    releases = [wake(table, release_after=after) for after in release_after]
+    result = {name: pick(figures[name] for figures in releases) for name, pick in WORST.items()}
+    if len(releases) > 1:
+        for number, figures in enumerate(releases, start=1):
+            for name, value in figures.items():
+                result[f"release{number}_{name}"] = value
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["compression", "chain"])
     parser.add_argument("table", help="wrdata file with a header line")
-    parser.add_argument("--release-after", type=float, default=0.0,
-                        help="chain: take the first release of power_down after this time, in s")
+    parser.add_argument("--release-after", type=float, action="append",
+                        help="chain: measure the first release of power_down after this time, in s; "
+                             "give it once for each release")
     parser.add_argument("--stress", help="compression: wrdata file of device voltages, whose maxima up to "
                                          "the target output are printed in V")
     args = parser.parse_args(argv)
@@ -197,7 +222,7 @@ def main(argv=None):
                 for name, value in stress(read_table(args.stress), until).items():
                     result[f"{name}_max_v"] = value
         else:
-            result = chain(table, release_after=args.release_after)
+            result = chain(table, release_after=args.release_after or [0.0])
     except MeasureError as error:
         print(f"envelope: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,13 @@ xdrv gate2 drain2 rf_out vb_cs2 vb_cas2 vss gersa_drv
 * decoupling and DC blocks
 xdecap vdd vdd_lna vdd_drv in_match gate1 drain1 gate2 vss gersa_decap
 
+* Estimated loads of the routes between drawn blocks
+cw_gate1 gate1 vss 20f
+cw_drain1 drain1 vss 30f
+cw_gate2 gate2 vss 15f
+cw_drain2 drain2 vss 30f
+cw_rf_out rf_out vss 20f
+
 * Off-core coils, Q of 10 at 2.44 GHz: series R = 2 pi f L / 10
 lin rf_in lin_loss 5.8n
 rlin lin_loss in_match 8.89

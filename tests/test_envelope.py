@@ -104,8 +104,57 @@ def test_chain_ready_error_sign_and_size():
 def test_chain_release_after_skips_first_release():
     case = chain_case(wake=200.0, release_ns=500.0)
     case["v_power_down"] = np.where((case["time"] > 50e-9) & (case["time"] < 150e-9), 0.0, case["v_power_down"])
-    result = envelope.chain(case, release_after=300e-9)
+    result = envelope.chain(case, release_after=[300e-9])
     assert result["wake_ns"] == pytest.approx(200.0, abs=2.0)
+
+
+def two_release_case(first_wake, second_wake, first_ready=375.0, second_ready=346.0):
+    """Two wake-ups in one record, with power-down between them from 880 to 1000 ns."""
+    first = chain_case(first_wake, ready_ns=first_ready, end_ns=900.0)
+    second = chain_case(second_wake, ready_ns=second_ready, end_ns=900.0)
+    sleeping = first["time"] >= 880e-9
+    first["v_power_down"] = np.where(sleeping, 1.8, first["v_power_down"])
+    first["v_ready"] = np.where(sleeping, 0.0, first["v_ready"])
+    for name in ("v_out",):
+        first[name] = np.where(sleeping, 0.0, first[name])
+    case = {}
+    for name in first:
+        later = second[name] if name != "time" else second["time"] + 900e-9
+        case[name] = np.concatenate((first[name], later))
+    return case
+
+
+@pytest.mark.parametrize("first, second", [(150.0, 300.0), (300.0, 150.0)])
+def test_chain_worse_of_two_releases(first, second):
+    result = envelope.chain(two_release_case(first, second), release_after=[50e-9, 950e-9])
+    assert result["wake_ns"] == pytest.approx(300.0, abs=2.0)
+    assert result["release1_wake_ns"] == pytest.approx(first, abs=2.0)
+    assert result["release2_wake_ns"] == pytest.approx(second, abs=2.0)
+    assert result["ready_ns"] == pytest.approx(375.0, abs=0.5)
+    slow, fast = ("release1", "release2") if first > second else ("release2", "release1")
+    assert result[f"{slow}_ready_error_db"] > result[f"{fast}_ready_error_db"] + 0.05
+    assert result["ready_error_db"] == pytest.approx(result[f"{slow}_ready_error_db"])
+
+
+def test_chain_window_ends_at_the_next_power_down():
+    # the first copy collapses at 880 ns; judged past its window it would never settle
+    result = envelope.chain(two_release_case(150.0, 150.0), release_after=[50e-9])
+    assert result["wake_ns"] == pytest.approx(150.0, abs=2.0)
+
+
+def test_chain_ready_after_power_down_fails():
+    case = two_release_case(150.0, 150.0, first_ready=850.0)
+    case["v_ready"] = np.where((case["time"] > 870e-9) & (case["time"] < 1100e-9), 0.0, case["v_ready"])
+    with pytest.raises(envelope.MeasureError, match="ready does not rise"):
+        envelope.chain(case, release_after=[50e-9])
+
+
+def test_chain_command_line_takes_two_releases(tmp_path, capsys):
+    path = table_file(tmp_path / "two.txt", two_release_case(150.0, 300.0))
+    assert envelope.main(["chain", str(path), "--release-after", "50e-9", "--release-after", "950e-9"]) == 0
+    printed = capsys.readouterr().out
+    assert "release2_wake_ns" in printed
+    assert "wake_ns = 3" in printed
 
 
 def test_chain_unsettled_reference_gives_no_value():
