@@ -4,12 +4,12 @@ GERSA gain compression, one transient with a rising input envelope
 .include benches/enabled.inc
 
 * Source EMF: 40 ns at 2 mV, up to 12 mV in 20 ns (about 10 dB below the
-* target), to 35 mV at 0.021 dB/ns, then to 75 mV at 0.0052 dB/ns. Every
+* target), to 35 mV at 0.046 dB/ns, then to 110 mV at 0.0052 dB/ns. Every
 * corner's target lies in the slowest part, which moves 0.3 dB in the 60 ns
 * that the driver's bias takes to follow the carrier at ss_cold.
 bsource source_emf 0 v = 2m * pow(10, (min(max(time - 40n, 0), 20n) * 0.77815e9
-+ + min(max(time - 60n, 0), 450n) * 0.020662e9
-+ + min(max(time - 510n, 0), 1280n) * 0.0051718e9) / 20) * sin(2 * pi * 2.44g * time)
++ + min(max(time - 60n, 0), 200n) * 0.046489e9
++ + min(max(time - 260n, 0), 1900n) * 0.0052350e9) / 20) * sin(2 * pi * 2.44g * time)
 rsource source_emf rf_in 50
 rload rf_out 0 50
 
@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 option klu
-tran 10p 1790n 0 10p
+tran 10p 2160n 0 10p
 let v_source = v(source_emf)
 let v_out = v(rf_out)
 wrdata envelope.txt v_source v_out

@@ -84,36 +84,3 @@ C {lab_pin.sym} 500 70 0 0 {name=l33 sig_type=std_logic lab=vb_cs2}
 C {lab_pin.sym} 500 130 0 0 {name=l34 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 480 100 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {about 1 kohm, 12x the 85 ohm RF impedance at gate2, 5 ns with Ccc} 480 20 0 0 0.2 0.2 {}
-T {Wire loads} -100 220 0 0 0.3 0.3 {}
-C {capa.sym} 0 300 0 0 {name=Cw_gate2
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 270 0 0 {name=l36 sig_type=std_logic lab=gate2}
-C {lab_pin.sym} 0 330 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {estimated wire load, gate bus} 40 280 0 0 0.2 0.2 {}
-C {capa.sym} 250 300 0 0 {name=Cw_drain2
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 250 270 0 0 {name=l38 sig_type=std_logic lab=drain2}
-C {lab_pin.sym} 250 330 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {estimated wire load, drain bus to L2} 290 280 0 0 0.2 0.2 {}
-C {capa.sym} 500 300 0 0 {name=Cw_rf_out
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 500 270 0 0 {name=l40 sig_type=std_logic lab=rf_out}
-C {lab_pin.sym} 500 330 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {estimated wire load, output track} 540 280 0 0 0.2 0.2 {}
-C {capa.sym} 750 300 0 0 {name=Cw_mid
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 750 270 0 0 {name=l42 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 750 330 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {estimated wire load, cascode source} 790 280 0 0 0.2 0.2 {}

@@ -79,18 +79,6 @@ spiceprefix=X
 mult=1}
 T {2 x 248 ohm in parallel: 124 ohm sets the gain with gm,} 1180 80 0 0 0.2 0.2 {}
 T {and both follow the bias resistor} 1180 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 60 -40 0 0 {name=Cw_gate1
-m=1
-value=20f}
-T {wire load estimate} 80 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 560 -360 0 0 {name=Cw_drain1
-m=1
-value=30f}
-T {wire load estimate} 580 -320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 560 -140 0 0 {name=Cw_cas_src
-m=1
-value=10f}
-T {wire load estimate} 580 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l1 sig_type=std_logic lab=drain1}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l2 sig_type=std_logic lab=vb_cas1}
 C {devices/lab_pin.sym} 420 -210 0 1 {name=l3 sig_type=std_logic lab=cas_src}
@@ -123,9 +111,3 @@ C {devices/lab_pin.sym} 1200 20 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -10 0 1 {name=l30 sig_type=std_logic lab=load_mid}
 C {devices/lab_pin.sym} 1320 50 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 20 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 60 -70 0 1 {name=l33 sig_type=std_logic lab=gate1}
-C {devices/lab_pin.sym} 60 -10 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 560 -390 0 1 {name=l35 sig_type=std_logic lab=drain1}
-C {devices/lab_pin.sym} 560 -330 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 560 -170 0 1 {name=l37 sig_type=std_logic lab=cas_src}
-C {devices/lab_pin.sym} 560 -110 0 1 {name=l38 sig_type=std_logic lab=vss}

@@ -12,9 +12,10 @@ mirror's filter and the gate resistor. A 100 ns ramp reads the gain while
 that bias is still moving.
 
 Fix: the envelope rises fast to about 10 dB below the target, then at
-0.021 dB/ns, and through the region where every corner reaches -3 dBm at
-0.0052 dB/ns, so the bias lags the envelope by about 0.3 dB of drive. The
-step is 10 ps.
+0.046 dB/ns to 35 mV of EMF, and from there to 110 mV at 0.0052 dB/ns, so
+that the bias lags the envelope by about 0.3 dB of drive wherever a corner
+reaches -3 dBm. The slow part covers a gain of 12.2 to 22 dB. The step is
+10 ps.
 
 The runs below were made at ss_cold on 21 December 2026 on the schematic
 netlists, each with `signoff sim` of a configuration that points the
@@ -43,11 +44,13 @@ the figure by 0.04 dB.
      - 16.70 dB
      - 17.32 dB
      - 0.62
-   * - the bench as it stands (0.0052 dB/ns near the target)
+   * - 0.0052 dB/ns near the target, up to 75 mV
      - 16.77 dB
      - 17.40 dB
      - 0.63
 
-The bench now takes about 3.5 minutes at ss_cold. The slow part's lag
+The slow part first ended at 75 mV of EMF, which left the target out of
+reach where the gain fell below 15.5 dB, so it now runs to 110 mV. The
+bench takes about four minutes at ss_cold. The slow part's lag
 still reads the settled expansion a few hundredths of a dB low, which the
 two slow rates above bound.
