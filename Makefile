@@ -28,6 +28,8 @@ sequencer: build/seq/gersa_seq.spice
 layout: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).tcl),build/layout/$(cell).gds))
 
 # Draw each block with the kit's device generators
+build/layout/gersa_lna.gds build/layout/gersa_drv.gds: layout/stage.tcl
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
