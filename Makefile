@@ -95,6 +95,7 @@ crossings: all
 	    signoff sim $(CONFIG) tempco --corner $$corner --out build/crossings/tempco_$$corner 2>&1 \
 	        | tee build/crossings/tempco_$$corner.log; \
 	done
+	$(PYTHON) scripts/crossings_table.py build/crossings $(CROSSING_CORNERS) --output doc/crossings_table.rst
 
 # Run the 30-sample mismatch draws once, outside CI
 mismatch: all

@@ -1,9 +1,9 @@
 // GERSA wake-up sequencer
 
 module gersa_seq #(
-    parameter int CHARGE_CYCLES = 2,
-    parameter int ENABLE_CYCLES = 4,
-    parameter int READY_CYCLES  = 3
+    parameter int CHARGE_CYCLES = 1,
+    parameter int ENABLE_CYCLES = 6,
+    parameter int READY_CYCLES  = 2
 ) (
     input  logic clk,
     input  logic power_down,

@@ -19,6 +19,11 @@ cw_drain1 drain1 vss 30f
 cw_gate2 gate2 vss 15f
 cw_drain2 drain2 vss 30f
 cw_rf_out rf_out vss 20f
+cw_iref iref vss 20f
+cw_vb_cs1 vb_cs1 vss 40f
+cw_vb_cas1 vb_cas1 vss 40f
+cw_vb_cs2 vb_cs2 vss 40f
+cw_vb_cas2 vb_cas2 vss 40f
 
 * Off-core coils, Q of 10 at 2.44 GHz: series R = 2 pi f L / 10
 lin rf_in lin_loss 5.8n

@@ -14,3 +14,8 @@ The vb_cas boost switch first sat on the PMOS source side, where it dropped
 30 mV and cost 35 % of the current in near-weak inversion. It is on the
 drain side, and the boost copies are W = 8 um unit instances, because one
 wide instance gave less than its ratio.
+
+The core has since moved to K = 32 (design note "Gain drift over
+temperature") and then to the cascoded core with two 1x fingers and a
+76-finger output copy (design note "Bias core supply rejection"), whose
+iref sigma over ten samples is 4.7 %.

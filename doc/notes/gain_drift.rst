@@ -21,3 +21,9 @@ hot-to-cold current ratio of about 1.24, and every beta-multiplier sizing
 tried (K from 4 to 64, one to four 1x fingers, the resistor length) gave
 1.41 to 1.50. A branch referenced to the threshold voltage, mixed into
 iref, is the next step.
+
+The cascoded core of the design note "Bias core supply rejection" brought
+the change to 0.96 dB at tt (`signoff sim signoff/gersa.toml tempco
+--corner tt`, schematic), which meets the 1 dB aim. The gate of its Kx
+cascode comes from a diode stack whose voltage falls with temperature, and
+the drift came down when that gate moved onto the stack.
