@@ -45,11 +45,14 @@ set wr_vecnames
 * power-down after the first measured release, so Gear's rule runs with a
 * 1 Tohm shunt on every node (about 1 pA a node). At 20 ps it reads a
 * steady tone 0.15 dB below the converged gain, the same in both copies.
-option klu method=gear rshunt=1e12
+* The step also collapsed on vss at the last point of a run that ended
+* between clock edges, so the run ends on a clock breakpoint and the
+* absolute tolerances are 0.1 nA and 10 uV.
+option klu method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5
 
 * The 20 ps ceiling holds while the carrier runs, and so also covers the
 * 50 ps that the sequencer's clock needs.
-tran 20p 1730n 0 20p
+tran 20p 1734.375n 0 20p
 let v_source = v(source_emf)
 let v_out = v(rf_out)
 let v_reference = v(rf_out_reference)

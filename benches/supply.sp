@@ -24,14 +24,14 @@ xseq clk power_down fast_charge stage_enable ready vdd_sequencer vss gersa_seq
 
 .control
 set num_threads=1
-* Gear's rule and a 1 Tohm shunt on every node keep the step from
-* collapsing at a clock edge. The shunt adds about 1 pA a node to the
-* power-down current.
-option klu method=gear rshunt=1e12
+* Gear's rule, a 1 Tohm shunt on every node and absolute tolerances of
+* 0.1 nA and 10 uV keep the step from collapsing at a clock edge. The
+* shunt adds about 1 pA a node to the power-down current.
+option klu method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5
 
 * The step ceiling holds while the clock runs, because a 1 ns ceiling let
 * a count flop miss its edge.
-tran 50p 2100n 0 50p
+tran 50p 2109.375n 0 50p
 
 let half = v(power_down)[0] / 2
 meas tran release when v(power_down)=$&half fall=1

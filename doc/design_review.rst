@@ -214,7 +214,7 @@ reach. The table keeps each case with the run or test that now covers it.
      - low
      - The supply bench prints stage1_ma, stage2_ma and bias_ma, and
        three rows hold them to 2.0, 5.5 and 0.5 mA at tt. The replica
-       ratios were set to meet them (design note "Stage currents").
+       ratios were set to meet them (design note "Stage currents and the replica ratio").
      - supply at tt (stage1_current, stage2_current, bias_current).
 
 Review of the changed plan
