@@ -10,8 +10,11 @@ failures too.
 
 The runs were made on 22 December 2026 in the work tree at commit a86c3cb,
 with gersa_bias, gersa_lna and gersa_drv extracted from their layout
-scripts and gersa_mirror and gersa_decap as schematics. The mirror was
-still being changed at the time, so its netlist is the one built then.
+scripts and gersa_mirror and gersa_decap as schematics. The mirror's
+schematic was the one committed next, in e6b013b. The mirror bench's
+script was then still given the first circuit's replica ratios (25 and
+68.75 times iref), so every mirror error below is taken against ratios
+16 % above the present ones (21.56 and 59.30).
 
 Crossings
 ---------
@@ -60,8 +63,7 @@ Every row that these benches carry is met at every crossing. The lowest
 S21 is 14.6 dB (fast devices at low supply and 85 C), the worst S11 is
 -12.0 dB (fast devices with high passives at 85 C), K stays above 3 and
 delta below 0.77, and iref after start-up is at least 49 uA. The mirror
-error is printed against the replica ratio that the mirror bench's script
-is given. It is reported only.
+error is reported only.
 
 The supply bench was also run at ff_hot_high_passives, where the first
 circuit's sequencer failed under a coarse step. It woke with ready
@@ -97,11 +99,11 @@ mirror bench at tt.
      - 82.0 uA
      - 73.7 to 88.8 uA, sigma 3.6 uA
      -
-   * - Input stage current against its ratio, tt
+   * - Input stage current against the first ratio, tt
      -
      - -20.6 to +15.5 %, sigma 7.8 %
      -
-   * - Driver current against its ratio, tt
+   * - Driver current against the first ratio, tt
      -
      - -17.4 to +2.4 %, sigma 4.7 %
      -

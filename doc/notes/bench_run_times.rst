@@ -26,8 +26,7 @@ sequencer as transistors and about 2 ms with its outputs held static.
 
 Each time below is one `signoff sim signoff/gersa.toml BENCH --corner C`
 on the schematic netlists, on 21 and 22 December 2026, while six to eight
-other ngspice runs shared the eight cores. Each bench's `minutes` is set
-from these with room for a fully loaded machine.
+other ngspice runs shared the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -41,24 +40,32 @@ from these with room for a fully loaded machine.
      - ss_cold
      - 87,202
      - 14.4 min
-     - 40
+     - 90
    * - chain
      - tt
      - 87,212
      - 14.8 min
-     - 40
+     - 90
    * - compression
      - ss_cold
      - 216,008
      - 6.2 min
-     - 40
+     - 60
    * - supply
      - tt
      - 44,683
      - 3.3 min
-     - 15
+     - 40
    * - supply
      - ff_hot
      - 44,834
      - 3.5 min
-     - 15
+     - 40
+
+Once the four blocks were drawn, every row simulates their extractions,
+where the driver alone is 240 single-finger devices. In the `.ci/run` of
+commit 8a0d67e on a clean clone, with all five corners side by side, each
+chain run took 37 to 39 minutes and each compression run about 27 minutes,
+close to the 40 minutes that both then allowed. The `minutes` column above
+is set from those CI times, with room for a loaded machine. That whole CI
+run took 63 minutes.

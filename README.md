@@ -25,80 +25,121 @@ The coils Lin, L1 and L2 are placed outside the core, with a Q of 10.
 
 ## Blocks
 
-| Cell | Contents | Source |
-|---|---|---|
-| gersa_bias | beta-multiplier of unit RF fingers (W 4 um, L 0.15 um, K = 32), start-up, power-down | xschem/gersa_bias.sch |
-| gersa_mirror | 1:40 cascode-stack replicas, cascode bias, RC filters with fast-charge gates, stage_enable switches, pull-downs | xschem/gersa_mirror.sch |
-| gersa_lna | 40-finger cascode, 243 ohm input termination, Csh, 124 ohm load shunt, gate resistor, cascode bypass | xschem/gersa_lna.sch |
-| gersa_drv | 120-finger cascode, Cout, 138 ohm drain load, gate resistor, cascode bypass | xschem/gersa_drv.sch |
-| gersa_decap | Cin, Ccc, supply branches for vdd_lna and vdd_drv, MIM decoupling | xschem/gersa_decap.sch |
-| gersa_rf | the five analog blocks and the coils | spice/gersa_rf.spice |
-| gersa_seq | wake-up sequencer, synthesised to sky130_fd_sc_hd | rtl/gersa_seq.sv |
-| gersa | the macro: gersa_rf and gersa_seq | spice/gersa.spice |
+| Cell | Contents | Source | Drawn |
+|---|---|---|---|
+| gersa_bias | cascoded beta-multiplier of unit RF fingers (W 4 um, L 0.15 um, two 1x fingers, K = 32), start-up, power-down | xschem/gersa_bias.sch | layout/gersa_bias.tcl |
+| gersa_mirror | 1:40 cascode-stack replicas, cascode bias, RC filters with fast-charge gates, stage_enable switches, pull-downs | xschem/gersa_mirror.sch | layout/gersa_mirror.tcl |
+| gersa_lna | 40-finger cascode, 243 ohm input termination, Csh, 124 ohm load shunt, gate resistor, cascode bypass | xschem/gersa_lna.sch | layout/gersa_lna.tcl |
+| gersa_drv | 120-finger cascode, Cout, 138 ohm drain load, gate resistor, cascode bypass | xschem/gersa_drv.sch | layout/gersa_drv.tcl |
+| gersa_decap | Cin, Ccc, supply branches for vdd_lna and vdd_drv, MIM decoupling | xschem/gersa_decap.sch | not yet |
+| gersa_rf | the five analog blocks, the coils and the estimated loads of the routes between blocks | spice/gersa_rf.spice | |
+| gersa_seq | wake-up sequencer, synthesised to sky130_fd_sc_hd | rtl/gersa_seq.sv | |
+| gersa | the macro: gersa_rf and gersa_seq | spice/gersa.spice | |
 
 The macro's ports are rf_in, rf_out, vdd, vss, clk, power_down and ready.
 power_down must be held high while vdd ramps, because the sequencer has no
 power-on reset. Each wake-up takes twelve clock edges from the release of
-power_down to ready (375 ns at 32 MHz): two for the reset synchroniser, one
-to leave reset, two with the bias charging, four with the stages enabled
-and fast_charge still closed, and three to settle.
+power_down to ready (374 ns at 32 MHz, from a release 1 ns after a rising
+edge): two for the reset synchroniser, one to leave reset, one with the
+bias charging, six with the stages enabled and fast_charge still closed,
+and two to settle.
 
 Every bench feeds the macro through a supply lead of 1 nH and 0.5 ohm and a
 ground lead of 0.1 nH and 0.05 ohm, which is the supply impedance the macro is
-designed for.
+designed for. In the chain bench the enabled reference copy has leads of
+its own, so that the woken copy cannot pull its supply.
+
+Each drawn block is a Magic script that places the kit's device generators
+(`make layout` writes build/layout/CELL.gds). The block's own configuration,
+signoff/CELL.toml, holds its DRC, its LVS and one row simulated with that
+block extracted, and signoff/gersa.toml simulates every row with all four
+blocks extracted together.
+
+| Block | Area | Picture |
+|---|---|---|
+| gersa_bias | 20070 um2 (202 x 99 um) | doc/plots/gersa_bias_layout.png |
+| gersa_mirror | 40050 um2 (184 x 218 um) | doc/plots/gersa_mirror_layout.png |
+| gersa_lna | 9927 um2 (101.5 x 97.8 um) | doc/plots/gersa_lna_layout.png |
+| gersa_drv | 11003 um2 (112.5 x 97.8 um) | doc/plots/gersa_drv_layout.png |
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout has been drawn
-yet), in the run `signoff run signoff/gersa.toml` of 21 December 2026, whose
-verdict was SIGNOFF OPEN. "Worst" is the worst of the five corners of
-signoff/corners.toml (tt, ss_hot, ss_cold, ff_hot, ff_cold), and the corner
-is named beside it.
+Every figure below comes from the `.ci/run` of commit 8a0d67e on a clean
+clone, with ../shared beside it and an empty HOME, on 22 December 2026. Its
+`signoff run signoff/gersa.toml` ended SIGNOFF OPEN, with only the rows of
+the parts not built yet open, and the four block configurations each
+ended SIGNOFF PASS. In that run gersa_bias, gersa_mirror, gersa_lna and
+gersa_drv are the netlists extracted from their layout scripts
+(capacitance only), and gersa_decap, the sequencer and the routes between
+blocks are schematic, with estimated loads on the routes. "Worst" is the
+worst of the five corners of signoff/corners.toml, named beside it.
 
 | Figure | Bench | Limit | Typical (tt) | Worst |
 |---|---|---|---|---|
-| Gain of the whole macro after wake-up, -25 dBm tone | chain | at least 9 dB | 20.9 dB | 19.4 dB (ss_cold) |
-| S21 at 2.44 GHz | sparams | at least 9 dB | 19.8 dB | 18.3 dB (ss_cold) |
-| Worst S11, 2.40 to 2.48 GHz | sparams | at most -7 dB | -18.9 dB | -13.7 dB (ss_hot) |
-| Worst S12, 2.40 to 2.48 GHz (stretch) | sparams | at most -30 dB | -36.8 dB | -35.9 dB (ss_hot) |
-| Least Rollett K, 10 MHz to 10 GHz | sparams | above 1 | 2.94 | 2.62 (ff_hot) |
-| Greatest \|delta\|, 10 MHz to 10 GHz | sparams | below 1 | 0.67 | 0.70 (ss_hot) |
-| Gain change from -40 to 85 C | tempco | at most 2 dB | 1.66 dB | tt only |
-| S21 over ten mismatch samples | sparams | at least 9 dB | 18.8 dB (worst sample) | tt only |
-| Gain compression at -3 dBm output | compression | at most 1 dB | 0.31 dB | 0.38 dB (ss_cold) |
-| Wake-up, release to within 1 dB of settled | chain | at most 400 ns | 224 ns | 356 ns (ss_cold) |
-| Ready edge after the release | chain | at most 400 ns | 374 ns | 375 ns (ss_cold) |
-| Gain error at the ready edge | chain | at most 1 dB | 0.06 dB | 0.73 dB (ss_cold) |
-| Power-down supply current | supply | at most 2 uA at ff_hot | 0.006 uA | 0.15 uA (ff_hot) |
-| Active supply current | supply | at most 16 mA at tt | 8.71 mA | tt only |
-| Bias current after start-up | startup | at least 20 uA | 83.0 uA | 53.2 uA (ss_cold) |
-| Bias mirror error, untrimmed (reported) | mirror | none | mean 10.5 %, sigma 6.7 % over ten samples | tt only |
+| Gain of the whole macro after wake-up, -25 dBm tone | chain | at least 9 dB | 17.6 dB | 14.9 dB (ff_cold) |
+| S21 at 2.44 GHz | sparams | at least 9 dB | 18.1 dB | 15.3 dB (ff_cold) |
+| Worst S11, 2.40 to 2.48 GHz | sparams | at most -7 dB | -16.1 dB | -10.9 dB (ss_hot) |
+| Worst S12, 2.40 to 2.48 GHz (stretch) | sparams | at most -30 dB | -36.7 dB | -36.1 dB (ss_hot) |
+| Least Rollett K, 10 MHz to 10 GHz | sparams | above 1 | 3.31 | 3.15 (ss_hot) |
+| Greatest \|delta\|, 10 MHz to 10 GHz | sparams | below 1 | 0.75 | 0.80 (ss_hot) |
+| Gain change from -40 to 85 C | tempco | at most 2 dB | 0.95 dB | tt only |
+| S21 over ten mismatch samples | sparams | at least 9 dB | 16.7 dB (worst sample) | tt only |
+| Worst S11 over ten mismatch samples | sparams | at most -7 dB | -15.6 dB (worst sample) | tt only |
+| Gain compression at -3 dBm output | compression | at most 1 dB | 0.17 dB | 0.20 dB (ff_cold) |
+| Wake-up, release to within 1 dB of settled | chain | at most 400 ns | 210 ns | 324 ns (ff_cold) |
+| Ready edge after the release | chain | at most 400 ns | 374.5 ns | 374.8 ns (ss_cold) |
+| Gain error at the ready edge, worse of two release phases | chain | at most 1 dB | 0.09 dB | 0.24 dB (ss_cold) |
+| Power-down supply current | supply | at most 2 uA at ff_hot | | 0.14 uA (ff_hot) |
+| Active supply current | supply | at most 16 mA at tt | 7.54 mA | tt only |
+| Input stage, driver, bias and mirror currents | supply | 2.0, 5.5 and 0.5 mA at tt | 1.88, 5.20 and 0.45 mA | tt only |
+| Bias current after start-up | startup | at least 20 uA | 81.4 uA | 62.1 uA (ss_cold) |
+| Bias mirror error, untrimmed (reported) | mirror | none | mean +12.3 %, 3 sigma band -3.1 to +27.6 % over ten samples | tt only |
 
-Up to -3 dBm output, the largest drain-source voltage across any RF device
-is 1.68 V and the largest drain-gate voltage 0.96 V, both on the driver's
-cascode at ff_cold (compression bench, the same schematic netlists). The
-drains swing above vdd, but no device sees more than 1.98 V, the top of the
-supply range.
+The chain bench measures a release 1 ns after a rising clock edge and one
+2 ns before a rising edge, and prints the worse of each figure. Its gain
+sits 0.4 to 0.8 dB below S21 at every corner. About 0.15 dB of that is
+the transient's integration, which reads a steady tone low at the chain's
+20 ps step with Gear's rule. The rest comes with the -25 dBm tone, which
+drives the output to about -7 dBm, and was not broken down in these runs.
+In the first circuit the chain read 1.0 dB above S21, and almost all of that came from the two copies sharing
+their supply leads and from a free time step (the design review, case C2).
 
-The chain's gain sits about 1 dB above S21. The -25 dBm tone drives the
-output to about -4 dBm, and in the chain run at tt the enabled reference
-copy's gain rose by about 0.9 dB in the 550 ns after the tone started, so
-most of the difference is the bias moving with the signal. The transient's
-step adds about 0.2 dB, as the compression bench showed when it was run at
-two step sizes.
-
-The ready edge and the gain error at it are the project's own rows, which
-hold ready to its meaning. The envelope model, the sequencer's own benches
-and flow, and the layouts are not built yet, so their rows are open and
+The gain at the fast corners is 2.5 to 3 dB below that at tt, because the
+cascoded bias core gives only about 1.1 times its typical current at ff_hot
+(design note "Bias core supply rejection"). S21 still moves 0.7 to 1.0 dB
+over the supply range, against the 0.5 dB design budget, and that miss is
 listed in signoff/pending.
+
+Each block configuration holds one row on its own extracted block with
+the other blocks schematic: iref after start-up at least 62.1 uA
+(gersa_bias), power-down current 0.14 uA at ff_hot (gersa_mirror), worst
+S11 -11.2 dB (gersa_lna) and compression 0.24 dB (gersa_drv). Each has
+zero DRC errors and an LVS match.
+
+CI took 3789 s (63 minutes) on this 8-core machine, which misses the
+30-minute aim. The chain bench runs about 38 minutes a corner on the
+extracted netlists, where the driver alone is 240 single-finger devices in
+each copy, and the five corners run side by side.
+
+The envelope model, the sequencer's own benches and flow, and the
+datasheet are not built yet, so their rows are open and listed in
+signoff/pending, with the design budgets that are not met and the places
+where the design departs from the architecture.
 
 ## Using it
 
-The project needs ngspice, xschem, Yosys with read_slang, GNU make, Python 3
-with the packages in requirements.txt, the SKY130A kit under `PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS`
-from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failure is
-listed in signoff/pending.
+The project needs ngspice, xschem, Yosys with read_slang, Magic, Netgen,
+KLayout, GNU make, Python 3 with the packages in requirements.txt, the
+SKY130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a last line of `SIGNOFF PASS` from `signoff run` is a
+sign-off. `SIGNOFF OPEN` means that every failure is listed in
+signoff/pending.
+
+To build the netlists, the sequencer's cells and the four layouts:
+
+```
+make
+```
 
 To run the main benches once at the typical corner:
 
@@ -112,16 +153,23 @@ To run the measurement scripts' tests:
 make test
 ```
 
-The test command, which CI runs, builds every netlist and the sequencer's
-cells from source, runs the tests and runs `signoff run` on
-signoff/gersa.toml:
+The test command, which CI runs, builds everything from source, runs the
+tests and runs `signoff run` on each configuration in signoff/ (the
+macro's and one for each drawn block):
 
 ```
 make check
 ```
 
+Runs too long for CI are make targets whose results are kept in doc/:
+`make crossings` (each block's shortest benches at the crossings of
+process, supply, temperature and passives) and `make mismatch` (30 seeded
+samples). `make plots` draws the layout pictures with `$PYTHON_EXE`, which
+must have the klayout module.
+
 ## Documents
 
-The folder doc/ holds the design review, with each case found in the plan,
-its fix and the bench that covers it, and one design note for each failure
-met on the way, with its cause and fix.
+The folder doc/ holds the design review, with each case found in the plan
+and in the first circuit, its fix and the bench or test that covers it,
+the crossings and 30-sample runs, and one design note for each failure met
+on the way, with its cause and fix.
