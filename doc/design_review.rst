@@ -75,7 +75,8 @@ First review
        with a res_high_po shunt, so each gain is a resistor ratio, and the
        core uses the RF finger.
      - tempco (gain_drift) at typical and s21 at ss_hot. The crossings
-       outside CI have not been run yet.
+       and the tempco runs at ss_cold and ff_hot outside CI, in the
+       document "Crossings and mismatch".
    * - R8
      - A synthesised clock gate or a flow buffer on the ungated clock
        could draw clock current in power-down.
@@ -118,10 +119,12 @@ Second reading
      - The rows must hold after extraction, but the plan simulates each
        drawn block only in its own configuration.
      - high
-     - Not built yet. The layouts come with the next stage of work, and
-       gersa_rf must then be built from all four extracted netlists
-       together.
-     - Listed in signoff/pending.
+     - gersa_bias, gersa_mirror, gersa_lna and gersa_drv are drawn, and
+       signoff/gersa.toml gives each its layout, so every row simulates
+       the four extractions together. Each block also has its own
+       configuration with DRC, LVS and one row.
+     - Every row of signoff/gersa.toml on the extracted netlists in CI,
+       and the four block configurations.
    * - 3
      - No bench entered power-down after a burst, so a slowly re-armed
        start-up circuit or charge left on bias nodes went unseen.
