@@ -28,7 +28,8 @@ sequencer: build/seq/gersa_seq.spice
 layout: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).tcl),build/layout/$(cell).gds))
 
 # Draw each block with the kit's device generators
-build/layout/gersa_lna.gds build/layout/gersa_drv.gds: layout/stage.tcl
+build/layout/gersa_bias.gds: layout/draw.tcl
+build/layout/gersa_lna.gds build/layout/gersa_drv.gds: layout/draw.tcl layout/stage.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -1,32 +1,14 @@
 # GERSA bias core layout
 
+set here [file dirname [file normalize [info script]]]
+
 # Delete only this block's cells, because the other blocks share the folder
 cd build/layout
 foreach stale [glob -nocomplain gersa_bias.mag gersa_bias_*.mag gersa_bias.gds] {
     file delete $stale
 }
 
-# Drawing helpers, all coordinates in um
-proc device {name type params} {
-    load $name
-    set merged [dict merge [sky130::${type}_defaults] $params]
-    sky130::${type}_check $merged
-    sky130::${type}_draw $merged
-    property library sky130
-    property gencell $type
-    property parameters $merged
-    save $name
-}
-
-proc place {name x y} {
-    box position ${x}um ${y}um
-    getcell $name child 0 0
-}
-
-proc area {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join $here draw.tcl]
 
 # The metal1 pad is 0.32 um across a strip and 0.38 um along it, so that a
 # pad on one strip keeps 0.14 um from the other strip of an L = 0.15 um device
@@ -40,12 +22,6 @@ proc via2 {x y} {
     area metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     area metal3 [expr {$x - 0.25}] [expr {$y - 0.21}] [expr {$x + 0.25}] [expr {$y + 0.21}]
     area via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    area $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # Kit devices, gate contacts on top only

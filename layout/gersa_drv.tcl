@@ -8,6 +8,7 @@ foreach stale [glob -nocomplain gersa_drv.mag gersa_drv_*.mag gersa_drv.gds] {
     file delete $stale
 }
 
+source [file join $here draw.tcl]
 source [file join $here stage.tcl]
 
 # Kit devices

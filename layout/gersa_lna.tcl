@@ -8,6 +8,7 @@ foreach stale [glob -nocomplain gersa_lna.mag gersa_lna_*.mag gersa_lna.gds] {
     file delete $stale
 }
 
+source [file join $here draw.tcl]
 source [file join $here stage.tcl]
 
 # Kit devices

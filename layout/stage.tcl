@@ -1,27 +1,5 @@
 # GERSA stage drawing procedures
 
-# Drawing helpers, all coordinates in um
-proc device {name type params} {
-    load $name
-    set merged [dict merge [sky130::${type}_defaults] $params]
-    sky130::${type}_check $merged
-    sky130::${type}_draw $merged
-    property library sky130
-    property gencell $type
-    property parameters $merged
-    save $name
-}
-
-proc place {name x y} {
-    box position ${x}um ${y}um
-    getcell $name child 0 0
-}
-
-proc area {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 # Paint a via with both of its metals grown 0.05 um around it
 proc via {level x1 y1 x2 y2} {
     set metals {metal1 metal2 metal3 metal4 metal5}
@@ -36,12 +14,6 @@ proc stack {from to x1 y1 x2 y2} {
     for {set level $from} {$level < $to} {incr level} {
         via $level $x1 $y1 $x2 $y2
     }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    area $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # Draw M1 below and M2 above on a shared guard ring edge, with the ground rail

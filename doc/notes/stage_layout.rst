@@ -3,8 +3,10 @@ Layout of the two RF stages
 
 Each stage is drawn by one Magic script (layout/gersa_lna.tcl and
 layout/gersa_drv.tcl) that places the PDK's device generators and wires
-them by hand. Both draw their cascode pair with the same procedure,
-which layout/stage.tcl holds with the drawing helpers. You build both with ``make layout``, which writes
+them by hand. Both draw their cascode pair with the same procedure in
+layout/stage.tcl, and take the small drawing procedures (device, place,
+area, pin) from layout/draw.tcl, as the bias script does. You build both
+with ``make layout``, which writes
 build/layout/CELL.gds and prints the script's own Magic DRC count in
 build/layout/CELL.log.
 
