@@ -1,16 +1,14 @@
 # GERSA bias mirror layout
 
+set here [file dirname [file normalize [info script]]]
+
 # Delete only this block's cells, because the other blocks share the folder
 cd build/layout
 foreach stale [glob -nocomplain gersa_mirror.mag gersa_mirror_*.mag gersa_mirror.gds] {
     file delete $stale
 }
 
-# Drawing helpers, all coordinates in um
-proc area {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join $here draw.tcl]
 
 # Paint a via centred on a point, with both of its metals grown around it
 proc via {level x y} {
@@ -24,17 +22,8 @@ proc via {level x y} {
     area via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Draw one kit device into its own cell and read back its contacts and guard ring
-proc device {name type params} {
-    load $name
-    set merged [dict merge [sky130::${type}_defaults] $params]
-    sky130::${type}_check $merged
-    sky130::${type}_draw $merged
-    property library sky130
-    property gencell $type
-    property parameters $merged
-    save $name
-
+# Read a drawn device's contacts and guard ring back from its cell
+proc terminals {name} {
     set contacts {}
     set ring {1e9 1e9 -1e9 -1e9}
     set well {1e9 1e9 -1e9 -1e9}
@@ -93,8 +82,7 @@ proc mos {row cell x nets} {
     lassign [dict get $shape ring] rx1 ry1 rx2 ry2
     set cx [expr {$x - $rx1}]
     set cy $::rowy($row)
-    box position ${cx}um ${cy}um
-    getcell $cell child 0 0
+    place $cell $cx $cy
 
     set index 0
     foreach strip [dict get $shape strips] {
@@ -155,8 +143,7 @@ proc res {row cell x nets} {
     lassign [dict get $shape ring] rx1 ry1 rx2 ry2
     set cx [expr {$x - $rx1}]
     set cy $::rowy($row)
-    box position ${cx}um ${cy}um
-    getcell $cell child 0 0
+    place $cell $cx $cy
     set head [lindex [dict get $shape top] 0]
     set py [expr {$cy + [lindex $head 1]}]
     via 1 $cx $py
@@ -169,39 +156,47 @@ proc res {row cell x nets} {
 }
 
 # Kit devices
-device gersa_mirror_n4 sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 viagb 100}
-device gersa_mirror_n1 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 viagb 100}
-device gersa_mirror_n042 sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 viagb 100}
-device gersa_mirror_n48 sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 6 viagb 100}
-device gersa_mirror_n96 sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 12 viagb 100}
-device gersa_mirror_p96 sky130_fd_pr__pfet_01v8 {w 16 l 0.15 nf 6 viagb 100}
-device gersa_mirror_p192 sky130_fd_pr__pfet_01v8 {w 16 l 0.15 nf 12 viagb 100}
-device gersa_mirror_p16 sky130_fd_pr__pfet_01v8 {w 8 l 0.15 nf 2 viagb 100}
-device gersa_mirror_p8 sky130_fd_pr__pfet_01v8 {w 8 l 0.15 nf 1 viagb 100}
-device gersa_mirror_p1 sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 viagb 100}
-device gersa_mirror_p084 sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 nf 1 viagb 100}
-device gersa_mirror_pd sky130_fd_pr__pfet_01v8 {w 12.8 l 0.5 nf 1 viagb 100}
-device gersa_mirror_pr sky130_fd_pr__pfet_01v8 {w 6.9 l 0.5 nf 1 viagb 100}
-device gersa_mirror_pc sky130_fd_pr__pfet_01v8 {w 8 l 0.5 nf 1 viagb 100}
-device gersa_mirror_rc1 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 30.7 viagb 100}
-device gersa_mirror_rc2 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 46 viagb 100}
-device gersa_mirror_rb1 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 31 viagb 100}
-device gersa_mirror_rb2 sky130_fd_pr__res_high_po_0p69 {w 0.69 l 46.35 viagb 100}
-device gersa_mirror_rf sky130_fd_pr__res_high_po_0p35 {w 0.35 l 0.8 viagb 100}
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set poly sky130_fd_pr__res_high_po_0p69
+foreach {name type params} [list \
+    n4 $nfet {w 4 l 0.15 nf 1} \
+    n1 $nfet {w 1 l 0.15 nf 1} \
+    n042 $nfet {w 0.42 l 0.15 nf 1} \
+    n48 $nfet {w 8 l 0.15 nf 6} \
+    n96 $nfet {w 8 l 0.15 nf 12} \
+    p96 $pfet {w 16 l 0.15 nf 6} \
+    p192 $pfet {w 16 l 0.15 nf 12} \
+    p16 $pfet {w 8 l 0.15 nf 2} \
+    p8 $pfet {w 8 l 0.15 nf 1} \
+    p1 $pfet {w 1 l 0.15 nf 1} \
+    p084 $pfet {w 0.84 l 0.15 nf 1} \
+    pd $pfet {w 12.8 l 0.5 nf 1} \
+    pr $pfet {w 6.9 l 0.5 nf 1} \
+    pc $pfet {w 8 l 0.5 nf 1} \
+    rc1 $poly {w 0.69 l 30.7} \
+    rc2 $poly {w 0.69 l 46} \
+    rb1 $poly {w 0.69 l 31} \
+    rb2 $poly {w 0.69 l 46.35} \
+    rf sky130_fd_pr__res_high_po_0p35 {w 0.35 l 0.8}] {
+    device gersa_mirror_$name $type [dict merge $params {viagb 100}]
+    terminals gersa_mirror_$name
+}
 device gersa_mirror_cf sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}
 
 load gersa_mirror
 select top cell
 set gap 1.6
-set left 36.0
+set left 33.6
+set mimpitch 25.0
 
-# Rows from the bottom: RF-finger NMOS and resistors, NMOS switches, PMOS
-# switches, PMOS current sources. Each row keeps its own channel above and
-# below, so a stub never meets one from the next row.
-set rowy(a) 68.0
-set rowy(b) 124.0
-set rowy(c) 165.0
-set rowy(d) 209.0
+# Rows from the bottom: RF-finger NMOS and resistors, NMOS switches, the
+# filter MIMs, PMOS switches, PMOS current sources. Each device row keeps
+# its own channel above and below, so a stub never meets one from the next row.
+set rowy(a) 36.5
+set rowy(b) 92.5
+set rowy(c) 148.0
+set rowy(d) 192.0
 
 # Replica fingers between dummies, in the RF finger's orientation, then the cascode diodes and resistors
 set dummy {vss vss vss vss}
@@ -217,52 +212,64 @@ foreach {cell nets} [list \
     set x [mos a gersa_mirror_$cell $x $nets]
 }
 foreach {cell nets} {
-    rf {r1 f1} rf {r2 f2} rb1 {kb1 vss} rb1 {kb1 vss} rc1 {k1 vss} rb1 {kb1 vss} rb1 {kb1 vss}
+    rb1 {kb1 vss} rb1 {kb1 vss} rc1 {k1 vss} rb1 {kb1 vss} rb1 {kb1 vss}
     rb2 {kb2 vss} rb2 {kb2 vss} rc2 {k2 vss} rb2 {kb2 vss} rb2 {kb2 vss}
 } {
     set x [res a gersa_mirror_$cell $x $nets]
 }
-set right $x
 
-# NMOS switches, inverters and power-down pull-downs
+# NMOS halves of each stage's switches, its filter resistor and pull-downs
+# under its own MIMs, with the inverters between the stages. The nets are
+# ordered so that every f1 and f2 terminal leaves towards the MIM band.
 set x $left
-foreach {cell nets} {
-    n48 {f1 r1 fast_charge vss} n96 {vb_cs1 f1 stage_enable vss} n1 {vss vb_cs1 seb vss}
-    n48 {f2 r2 fast_charge vss} n96 {vb_cs2 f2 stage_enable vss} n1 {vss vb_cs2 seb vss}
-    n042 {vss pdb power_down vss} n042 {vss fcb fast_charge vss} n042 {vss seb stage_enable vss}
-    n042 {vss r1 power_down vss} n042 {vss f1 power_down vss} n042 {vss vb_cs1 power_down vss}
-    n042 {vss vb_cas1 power_down vss} n042 {vss r2 power_down vss} n042 {vss f2 power_down vss}
-    n042 {vss vb_cs2 power_down vss} n042 {vss vb_cas2 power_down vss}
-} {
-    set x [mos b gersa_mirror_$cell $x $nets]
+foreach stage {1 2} {
+    set x [expr {max($x, $left + ($stage - 1) * 2 * $mimpitch)}]
+    foreach {cell nets} [string map [list % $stage] {
+        n48 {f% r% fast_charge vss} rf {f% r%} n96 {f% vb_cs% stage_enable vss} n1 {vss vb_cs% seb vss}
+        n042 {f% vss power_down vss} n042 {vss r% power_down vss} n042 {vss vb_cs% power_down vss}
+        n042 {vss vb_cas% power_down vss}
+    }] {
+        set kind [expr {$cell eq "rf" ? "res" : "mos"}]
+        set x [$kind b gersa_mirror_$cell $x $nets]
+    }
+    if {$stage == 1} {
+        foreach nets {{vss pdb power_down vss} {vss fcb fast_charge vss} {vss seb stage_enable vss}} {
+            set x [mos b gersa_mirror_n042 $x $nets]
+        }
+    }
 }
-set right [expr {max($right, $x)}]
-set rowright(b) $x
 
-# PMOS switches and inverters, in one n-well
+# PMOS halves of each stage's switches over its own MIMs, in one n-well
 set x $left
-foreach {cell nets} {
-    p96 {r1 f1 fcb vdd} p192 {f1 vb_cs1 seb vdd} p16 {bs1 vbb1 fcb vdd} p8 {vbb1 vb_cas1 fcb vdd}
-    p96 {r2 f2 fcb vdd} p192 {f2 vb_cs2 seb vdd} p16 {bs2 vbb2 fcb vdd} p8 {vbb2 vb_cas2 fcb vdd}
-    p1 {vdd iref pdb vdd} p084 {vdd pdb power_down vdd} p084 {vdd fcb fast_charge vdd} p084 {vdd seb stage_enable vdd}
-} {
-    set x [mos c gersa_mirror_$cell $x $nets]
+foreach stage {1 2} {
+    set x [expr {max($x, $left + ($stage - 1) * 2 * $mimpitch)}]
+    foreach {cell nets} [string map [list % $stage] {
+        p96 {r% f% fcb vdd} p192 {vb_cs% f% seb vdd} p16 {bs% vbb% fcb vdd} p8 {vbb% vb_cas% fcb vdd}
+    }] {
+        set x [mos c gersa_mirror_$cell $x $nets]
+    }
+    if {$stage == 1} {
+        foreach {cell nets} {
+            p1 {vdd iref pdb vdd} p084 {vdd pdb power_down vdd} p084 {vdd fcb fast_charge vdd}
+            p084 {vdd seb stage_enable vdd}
+        } {
+            set x [mos c gersa_mirror_$cell $x $nets]
+        }
+    }
 }
-set right [expr {max($right, $x)}]
 set rowright(c) $x
 
 # PMOS current sources, common-centroid about the middle unit of the driver replica
 set half {F G F G F G F G D E A C B C A C B C C}
 set order [concat $half C [lreverse $half]]
-array set unit {
+array set source {
     A {pd iref} B {pr r1} C {pr r2} D {pc vb_cas1} E {pc vb_cas2} F {pc bs1} G {pc bs2}
 }
 set x $left
 foreach letter $order {
-    lassign $unit($letter) cell drain
+    lassign $source($letter) cell drain
     set x [mos d gersa_mirror_$cell $x [list vdd $drain iref vdd]]
 }
-set right [expr {max($right, $x)}]
 set rowright(d) $x
 
 # One n-well under each PMOS row
@@ -300,9 +307,13 @@ foreach row {a b c d} {
                 lappend nets $net
             }
         }
-        # vss goes last below the bottom row, where it meets the MIM bottom plates
-        if {$row eq "a" && $direction eq "down"} {
-            set nets [concat [lsearch -all -inline -not -exact $nets vss] vss]
+        # vss and the filter nets take the tracks next to the MIM band
+        if {"$row,$direction" in {b,up c,down}} {
+            foreach net {vss f1 f2} {
+                if {$net in $nets} {
+                    set nets [concat [lsearch -all -inline -not -exact $nets $net] $net]
+                }
+            }
         }
         set sign [expr {$direction eq "up" ? 1 : -1}]
         set index 0
@@ -313,19 +324,18 @@ foreach row {a b c d} {
     }
 }
 
-# Report channels that overlap the next row's
+# Report the space between each pair of facing channels
 foreach {lower upper} {a b b c c d} {
     set high -1e9
     set low 1e9
     foreach key [array names track $lower,up,*] { set high [expr {max($high, $track($key))}] }
     foreach key [array names track $upper,down,*] { set low [expr {min($low, $track($key))}] }
+    set space($lower$upper) [list $high $low]
+    puts [format "gersa_mirror: rows %s and %s, channels %.2f to %.2f um" $lower $upper $high $low]
     if {$low - $high < 1.0} {
-        puts "gersa_mirror: channels of rows $lower and $upper overlap ($high, $low)"
+        puts "gersa_mirror: channels of rows $lower and $upper overlap"
     }
 }
-set low 1e9
-foreach key [array names track a,down,*] { set low [expr {min($low, $track($key))}] }
-puts "gersa_mirror: lowest track at $low um"
 
 # Stubs on metal2 into their tracks
 foreach stub $stubs {
@@ -334,17 +344,52 @@ foreach stub $stubs {
     area metal2 [expr {$sx - 0.18}] [expr {min($sy, $ty) - 0.18}] [expr {$sx + 0.18}] [expr {max($sy, $ty) + 0.18}]
     via 2 $sx $ty
     set key $row,$direction,$net
-    if {![info exists reach($key)] || $reach($key) < $sx} {
+    if {![info exists reach($key)]} {
+        set start($key) $sx
         set reach($key) $sx
     }
+    set start($key) [expr {min($start($key), $sx)}]
+    set reach($key) [expr {max($reach($key), $sx)}]
 }
 
-# Spines on metal4 at the left edge, the filter nets first, because only
-# they run on below the bottom channel to the MIMs
-set spines {f2 f1}
+# MIM band between the switch rows, f1 units over stage 1 and f2 units
+# over stage 2. The bottom plate stays clear of the metal3 tracks, so it
+# leaves on the generator's metal4 edge strip.
+lassign $space(bc) high low
+set mimy [expr {($high + $low) / 2.0}]
+if {$low - $high < 25.0} {
+    puts "gersa_mirror: MIM band of [expr {$low - $high}] um is too narrow"
+}
+set index 0
+foreach net {f1 f1 f2 f2 f2 f2} {
+    set mx [expr {$left + 12.0 + $index * $mimpitch}]
+    place gersa_mirror_cf $mx $mimy
+
+    # Join the top plate to the filter tracks below and above
+    set tx [expr {$mx - 5.0}]
+    foreach key [list b,up,$net c,down,$net] plate [list [expr {$mimy - 5.0}] [expr {$mimy + 5.0}]] {
+        set ty $track($key)
+        area metal4 [expr {$tx - 0.25}] [expr {min($ty, $plate) - 0.25}] [expr {$tx + 0.25}] [expr {max($ty, $plate) + 0.25}]
+        via 3 $tx $ty
+        set start($key) [expr {min($start($key), $tx)}]
+        set reach($key) [expr {max($reach($key), $tx)}]
+    }
+
+    # Take the bottom plate down to the vss track
+    set bx [expr {$mx + 11.67}]
+    set ty $track(b,up,vss)
+    area metal4 [expr {$bx - 0.24}] [expr {$ty - 0.25}] [expr {$bx + 0.24}] [expr {$mimy - 10.0}]
+    via 3 $bx $ty
+    set reach(b,up,vss) [expr {max($reach(b,up,vss), $bx)}]
+    incr index
+}
+
+# Spines on metal4 at the left edge for every net but the filter nets,
+# whose tracks join only through the MIM top plates
+set spines {}
 foreach key [lsort [array names track]] {
     set net [lindex [split $key ,] 2]
-    if {[lsearch -exact $spines $net] < 0} {
+    if {$net ni $spines && $net ni {f1 f2}} {
         lappend spines $net
     }
 }
@@ -354,17 +399,14 @@ foreach net $spines {
     set spine($net) [expr {1.5 + $index * 1.2}]
     incr index
 }
+puts [format "gersa_mirror: %d spines, the last at %.2f um" [llength $spines] $spine([lindex $spines end])]
 
-# MIM row below everything: four f2 units, then two f1 units
-set mimy 12.5
-set mimx {}
-for {set k 0} {$k < 6} {incr k} {
-    set mx [expr {$left + 12.0 + $k * 25.0}]
-    lappend mimx $mx
-    box position ${mx}um ${mimy}um
-    getcell gersa_mirror_cf child 0 0
+# Filter tracks between their end stubs
+foreach net {f1 f2} {
+    foreach key [array names track *,$net] {
+        area metal3 [expr {$start($key) - 0.22}] [expr {$track($key) - 0.22}] [expr {$reach($key) + 0.22}] [expr {$track($key) + 0.22}]
+    }
 }
-set right [expr {max($right, [lindex $mimx end] + 13.0)}]
 
 # Tracks from their spine to their last stub, with a via onto the spine
 set height -1e9
@@ -376,43 +418,20 @@ foreach net $spines {
     set high -1e9
     foreach key [array names track *,$net] {
         set ty $track($key)
-        set reachx $reach($key)
-        if {$net eq "vss" && $key eq "a,down,vss"} {
-            set reachx [expr {max($reachx, [lindex $mimx end] + 11.5)}]
-        }
-        area metal3 [expr {$spine($net) - 0.22}] [expr {$ty - 0.22}] [expr {$reachx + 0.22}] [expr {$ty + 0.22}]
+        area metal3 [expr {$spine($net) - 0.22}] [expr {$ty - 0.22}] [expr {$reach($key) + 0.22}] [expr {$ty + 0.22}]
         via 3 $spine($net) $ty
         set low [expr {min($low, $ty)}]
         set high [expr {max($high, $ty)}]
     }
-    if {[lsearch -exact $ports $net] >= 0} {
+    if {$net in $ports} {
         set high $height
     }
-    set spinelow($net) $low
     area metal4 [expr {$spine($net) - 0.25}] [expr {$low - 0.25}] [expr {$spine($net) + 0.25}] [expr {$high + 0.25}]
-}
-
-# Filter nets down to the MIM top plates, f1 on the higher jog so that the two never cross
-set jog(f1) [expr {$mimy + 15.0}]
-set jog(f2) [expr {$mimy + 13.5}]
-foreach net {f1 f2} units [list [lrange $mimx 4 5] [lrange $mimx 0 3]] {
-    area metal4 [expr {$spine($net) - 0.25}] [expr {$jog($net) - 0.25}] [expr {$spine($net) + 0.25}] $spinelow($net)
-    area metal4 [expr {$spine($net) - 0.25}] [expr {$jog($net) - 0.25}] [expr {[lindex $units end] - 4.75}] [expr {$jog($net) + 0.25}]
-    foreach mx $units {
-        area metal4 [expr {$mx - 5.25}] [expr {$mimy + 5.0}] [expr {$mx - 4.75}] [expr {$jog($net) + 0.25}]
-    }
-}
-
-# MIM bottom plates up to the vss track
-foreach mx $mimx {
-    area metal3 [expr {$mx + 11.0}] [expr {$mimy + 5.0}] [expr {$mx + 11.8}] [expr {$track(a,down,vss) + 0.22}]
 }
 
 # Ports on the top edge of their spines
 foreach net $ports {
-    area metal4 [expr {$spine($net) - 0.25}] [expr {$height - 0.5}] [expr {$spine($net) + 0.25}] [expr {$height + 0.25}]
-    label $net c metal4
-    port make
+    pin $net metal4 [expr {$spine($net) - 0.25}] [expr {$height - 0.5}] [expr {$spine($net) + 0.25}] [expr {$height + 0.25}]
 }
 
 # Save and write before the DRC run, because loading the DRC style drops the RPM layer from a later GDS

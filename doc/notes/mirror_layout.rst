@@ -8,34 +8,46 @@ its own Magic DRC count and writes build/layout/gersa_mirror.gds and .mag.
 Floorplan
 ---------
 
-The devices stand in four rows, with every gate vertical. From the bottom:
+The devices stand in four rows, with every gate vertical, and the six
+filter MIM units fill a band between the two switch rows. From the bottom:
 
 ==========  ===============================================================
 Row         Contents
 ==========  ===============================================================
 a           replica fingers between dummies, cascode and boost diodes, the
-            NMOS halves of the boost gates, and the twelve resistors
-b           NMOS halves of the fast-charge and enable gates, the
-            stage_enable pull-downs, inverters and power-down pull-downs
-c           PMOS halves of the gates, the boost enables, MDU and the
-            inverters, in one n-well
+            NMOS halves of the boost gates, and the ten boost and cascode
+            resistors
+b           for each stage, the NMOS halves of the fast-charge and enable
+            gates, the filter resistor, the stage_enable pull-down and the
+            power-down pull-downs, with the inverters between the stages
+MIM band    two f1 units, then four f2 units
+c           for each stage, the PMOS halves of the fast-charge, enable and
+            boost gates, with MDU and the inverters between the stages, in
+            one n-well
 d           the 39 PMOS current sources, in one n-well
 ==========  ===============================================================
 
-The six filter MIM units lie in a row below row a, four for f2 and two
-for f1, and not beside their switches as the architecture asks, so f1
-and f2 run on metal4 down the left edge to reach them. Each device has
-its own guard ring. The MOS rings connect to vss or vdd on metal, and the
-resistor rings reach vss through the substrate.
+Each stage's devices in rows b and c start at the left edge of its own
+MIM units. The NMOS half of each fast-charge gate and the filter resistor
+beside it stand directly below the first unit of their filter, and the
+PMOS half directly above it. Each device has its own guard ring. The MOS
+rings connect to vss or vdd on metal, and the resistor rings reach vss
+through the substrate.
 
 Each terminal leaves its device on a metal2 stub, upwards for the even
 diffusion strips and the gate, and downwards for the odd strips and the
 guard ring. Every row has its own channel of metal3 tracks above and
 below, one track for each net, so stubs from two rows never meet. Metal4
 spines at the left edge join the tracks of each net, and the ports are
-labelled on their spines at the top edge. f1 and f2 run down their spines
-to the MIM top plates, and the bottom plates rise on metal3 to the lowest
-vss track.
+labelled on their spines at the top edge.
+
+f1 and f2 have no spines. The switch nets are ordered so that every
+filter terminal leaves towards the band (the even strips in row b and the
+odd strips in row c), which gives each filter net one track above row b
+and one below row c, both next to the band. Every MIM unit joins the two
+tracks of its net through its top plate on metal4. The bottom plates
+leave on the generator's metal4 edge strip, because metal3 would short
+the tracks, and go down to the vss track beside the band.
 
 Matching
 --------
@@ -65,14 +77,18 @@ Check                     Result
 Magic DRC in the script   0 errors
 DRC (signoff)             passed, KLayout deck and Magic full rules
 LVS (signoff)             matched
-Size                      183.7 um by 218.0 um (40,050 um2)
+Size                      181.3 um by 199.1 um (36,086 um2)
+Wiring capacitance        2.20 pF, with 197 fF on f1 and 295 fF on f2
 ========================  ============================================
 
 The whole configuration was run with
 ``signoff run signoff/gersa_mirror.toml -j 2`` and passed, with the supply
-bench on the extracted mirror and every other block as schematics. Its
-row gave 0.139 uA of power-down current at ff_hot, against 2 uA, and the
-extraction holds 2.29 pF of wiring capacitance.
+bench on the extracted mirror. Its row gave 0.144 uA of power-down current
+at ff_hot, against 2 uA.
+
+With the MIM units in a row below the devices the cell measured 183.7 um
+by 218.0 um (40,050 um2), and f1 and f2 carried 280 fF and 381 fF of
+wiring capacitance on their long metal4 routes.
 
 Failures met
 ------------
