@@ -4,9 +4,12 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= python3
 CELLS := gersa_bias gersa_mirror gersa_lna gersa_drv gersa_decap
-LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/gersa_seq/base
 CONFIG := signoff/gersa.toml
+DATASHEET := build/datasheet
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml)))
 BENCHES := sparams tempco compression chain supply startup mirror
 CROSSINGS := crossings/gersa_crossings.toml
@@ -14,12 +17,12 @@ CROSSING_CORNERS := ss_cold_nominal ff_hot_low_supply ss_hot_low_passives ss_col
 	ff_hot_high_passives ff_cold_high_passives sf fs
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists sequencer layout plots test sim-tt signoff check crossings mismatch clean
+.PHONY: all netlists sequencer layout model bursts plots datasheet-runs test seq-bench sim-tt signoff check crossings mismatch clean
 
 DRAWN := gersa_bias gersa_mirror gersa_lna gersa_drv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 
-all: netlists sequencer layout
+all: netlists sequencer layout model
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -28,7 +31,7 @@ sequencer: build/seq/gersa_seq.spice
 layout: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).tcl),build/layout/$(cell).gds))
 
 # Draw each block with the kit's device generators
-build/layout/gersa_bias.gds: layout/draw.tcl
+build/layout/gersa_bias.gds build/layout/gersa_mirror.gds: layout/draw.tcl
 build/layout/gersa_lna.gds build/layout/gersa_drv.gds: layout/draw.tcl layout/stage.tcl
 
 build/layout/%.gds: layout/%.tcl
@@ -36,30 +39,71 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no layout written for $*"; tail -20 build/layout/$*.log; exit 1; }
 
+# Compile the envelope model for any host of this architecture
+model: build/model/gersa_envelope.osdi
+
+build/model/gersa_envelope.osdi: model/gersa_envelope.va
+	@mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@
+
+# Run burst trains on the model fitted at the typical corner, outside CI
+bursts: all
+	@mkdir -p build/bursts
+	signoff sim $(CONFIG) model --corner tt --out build/bursts/fit > build/bursts/fit.log 2>&1 \
+	    || { cat build/bursts/fit.log; exit 1; }
+	@cat build/bursts/fit.log
+	$(PYTHON) model/bursts.py build/bursts/fit/spec/model/tt/model.inc build/bursts --output doc/bursts_table.rst
+
 # Netlist each leaf schematic
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# Synthesise the sequencer and write it as kit transistors
-build/seq/gersa_seq.v: rtl/gersa_seq.sv scripts/seq_synth.tcl
+# Place and route the sequencer with the kit's OpenROAD flow.
+# The work folder is emptied first, because the flow's own make does not follow flow/config.mk.
+$(FLOW_RESULTS)/6_final.v: rtl/gersa_seq.sv flow/config.mk flow/gersa_seq.sdc
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
+	    PDK_ROOT=$(PDK_ROOT) > $(FLOW_WORK)/flow.log 2>&1 || { tail -30 $(FLOW_WORK)/flow.log; exit 1; }
+	@test -s $@ -a -s $(FLOW_RESULTS)/6_final.odb -a -s $(FLOW_RESULTS)/6_final.spef \
+	    || { echo "the flow left no final netlist, layout or parasitics"; rm -f $@; exit 1; }
+
+# Write the routed sequencer as kit transistors.
+# The flow sorts the ports, so they are put back in the order that the decks connect.
+build/seq/gersa_seq.spice: $(FLOW_RESULTS)/6_final.v scripts/verilog_to_spice.py
 	@mkdir -p build/seq
-	LIBERTY=$(LIBERTY) OUT=build/seq TMPDIR=/tmp yosys -q -l build/seq/synth.log -c scripts/seq_synth.tcl
+	$(PYTHON) scripts/verilog_to_spice.py --ports "clk power_down fast_charge stage_enable ready" $< $(CELL_SPICE) $@
 
-build/seq/gersa_seq.spice: build/seq/gersa_seq.v scripts/verilog_to_spice.py
-	$(PYTHON) scripts/verilog_to_spice.py $< $(CELL_SPICE) $@
-
-# Picture each drawn block
+# Picture each drawn block, and draw the datasheet's curves from the runs below
 plots: layout
 	@mkdir -p doc/plots
 	@for cell in $(DRAWN); do \
 	    [ -f build/layout/$$cell.gds ] || continue; \
 	    $${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done
+	@test -s $(DATASHEET)/label.txt || { echo "plots: no datasheet runs in $(DATASHEET) (make datasheet-runs)"; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET)/typical doc/plots --corners $(DATASHEET)/corners \
+	    --model-runs $(DATASHEET)/typical --label "$$(cat $(DATASHEET)/label.txt)"
+
+# Run the benches behind the datasheet's curves once, outside CI
+datasheet-runs: all
+	@rm -rf $(DATASHEET) && mkdir -p $(DATASHEET)
+	signoff sim -j 5 $(CONFIG) sparams tempco --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
+	    --out $(DATASHEET)/corners > $(DATASHEET)/corners.log 2>&1 || { tail -20 $(DATASHEET)/corners.log; exit 1; }
+	signoff sim -j 3 $(CONFIG) compression chain model --corner tt \
+	    --out $(DATASHEET)/typical > $(DATASHEET)/typical.log 2>&1 || { tail -20 $(DATASHEET)/typical.log; exit 1; }
+	@echo "extracted layout, make datasheet-runs at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo '+changes')" \
+	    > $(DATASHEET)/label.txt
+	@cat $(DATASHEET)/corners.log $(DATASHEET)/typical.log
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Run the sequencer's own benches outside signoff; they compile the RTL themselves
+seq-bench: model
+	tb/run.sh build/tb/seq_bench
 
 # Run every bench once at the typical corner
 sim-tt: all

@@ -36,6 +36,7 @@ xreference rf_in_reference rf_out_reference vdd_reference vss_reference referenc
 + reference_fast_charge reference_stage_enable gersa_rf
 
 .save v(source_emf) v(rf_out) v(rf_out_reference) v(power_down) v(ready) v(supply)
++ v(xdut.fast_charge) v(xdut.stage_enable)
 
 .control
 set num_threads=1
@@ -59,6 +60,8 @@ let v_reference = v(rf_out_reference)
 let v_power_down = v(power_down)
 let v_ready = v(ready)
 let v_supply = v(supply)
-wrdata chain.txt v_source v_out v_reference v_power_down v_ready v_supply
+let v_fast_charge = v(xdut.fast_charge)
+let v_stage_enable = v(xdut.stage_enable)
+wrdata chain.txt v_source v_out v_reference v_power_down v_ready v_supply v_fast_charge v_stage_enable
 .endc
 .end

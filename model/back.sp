@@ -1,0 +1,33 @@
+GERSA output half, four-port S-parameters at the carrier
+.include corner.inc
+.include enabled.inc
+
+* 50 ohm ports; the first reaches the driver gate through a 1 uF fixture
+* block, because the gate takes its bias through its own resistor
+vport1 gate2_port 0 dc 0 ac 1 portnum 1 z0 50
+cblock gate2_port gate2 1u
+vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+
+* Chip ground and supply as ports 3 and 4, each fed its DC through an
+* ideal bias tee, so that the shared leads can be joined to both halves
+* afterwards
+lfeed_ground vss 0 1
+cblock_ground vss ground_port 1
+vport3 ground_port 0 dc 0 ac 1 portnum 3 z0 50
+vsupply supply_feed 0 {vdd}
+lfeed_supply supply_feed vdd 1
+cblock_supply vdd supply_port 1
+vport4 supply_port 0 dc 0 ac 1 portnum 4 z0 50
+
+xback gate2 rf_out vdd vss power_down fast_charge stage_enable gersa_back
+
+.control
+set num_threads=1
+let Rbase = 50
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+sp lin 3 2.43g 2.45g
+wrdata back.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+.endc
+.end

@@ -1,0 +1,56 @@
+// GERSA envelope model
+
+`include "disciplines.vams"
+
+module gersa_envelope(in, fast_charge, stage_enable, power_down, out, vdd, vss);
+    input in, fast_charge, stage_enable, power_down;
+    output out;
+    inout vdd, vss;
+    electrical in, fast_charge, stage_enable, power_down, out, vdd, vss;
+    electrical bias;
+
+    // Small signal and compression
+    parameter real gain_db = 15.0;
+    parameter real vsat = 0.8 from (0:inf);
+    parameter real smoothness = 2.0 from (0:inf);
+
+    // Bias settling
+    parameter real tau = 60e-9 from (0:inf);
+    parameter real tau_filter = 100e-9 from (0:inf);
+    parameter real tau_down = 5e-9 from (0:inf);
+
+    // Supply currents
+    parameter real i_stages = 7e-3 from [0:inf);
+    parameter real i_idle = 0.5e-3 from [0:inf);
+    parameter real i_down = 0.2e-6 from [0:inf);
+
+    // Logic levels
+    parameter real threshold = 0.9;
+    parameter real edge_width = 0.02 from (0:inf);
+
+    real charge, enable, down, target, settling, gain, drive, amplitude;
+
+    analog begin
+        // Read the sequencer's outputs as smooth levels
+        charge = 0.5 * (1.0 + tanh((V(fast_charge, vss) - threshold) / edge_width));
+        enable = 0.5 * (1.0 + tanh((V(stage_enable, vss) - threshold) / edge_width));
+        down = 0.5 * (1.0 + tanh((V(power_down, vss) - threshold) / edge_width));
+
+        // Settle the bias, through the filter resistor once fast_charge opens
+        target = enable * (1.0 - down);
+        settling = down * tau_down + (1.0 - down) * (charge * tau + (1.0 - charge) * tau_filter);
+        I(bias) <+ V(bias) - target;
+        I(bias) <+ settling * ddt(V(bias));
+
+        // Scale the gain with the settled bias and compress on a Rapp curve.
+        // The square keeps the power real when the bias undershoots zero,
+        // and the floor keeps its derivative finite when the drive is zero.
+        gain = pow(10.0, gain_db / 20.0) * V(bias);
+        drive = gain * V(in, vss);
+        amplitude = drive / pow(1.0 + pow(drive * drive / (vsat * vsat) + 1e-30, smoothness), 0.5 / smoothness);
+        V(out, vss) <+ amplitude;
+
+        // Draw the supply current of the bias and the stages
+        I(vdd, vss) <+ (1.0 - down) * (i_idle + i_stages * V(bias)) + down * i_down;
+    end
+endmodule

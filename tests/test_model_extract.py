@@ -1,0 +1,177 @@
+import numpy as np
+import pytest
+import skrf
+
+import extract
+
+
+def write_table(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_columns_by_name(tmp_path):
+    write_table(tmp_path / "run.txt", ["time", "a", "b"], [[0, 1, 2], [1e-9, 3, 4]])
+    data = extract.read_columns(tmp_path / "run.txt", ["b", "a"])
+    assert list(data["a"]) == [1, 3]
+    assert list(data["b"]) == [2, 4]
+    assert list(data["scale"]) == [0, 1e-9]
+
+
+def test_missing_column_fails(tmp_path):
+    write_table(tmp_path / "run.txt", ["time", "a"], [[0, 1], [1, 2]])
+    with pytest.raises(extract.ExtractionError):
+        extract.read_columns(tmp_path / "run.txt", ["b"])
+
+
+def test_garbled_row_fails(tmp_path):
+    (tmp_path / "run.txt").write_text("time a\n0 1\n1 nonsense\n")
+    with pytest.raises(extract.ExtractionError):
+        extract.read_columns(tmp_path / "run.txt", ["a"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(extract.ExtractionError):
+        extract.read_columns(tmp_path / "absent.txt", ["a"])
+
+
+def test_rising_settling_constant():
+    time = np.linspace(0, 1e-6, 5001)
+    values = np.where(time < 100e-9, 0.0, 7e-3 * (1 - np.exp(-(time - 100e-9) / 40e-9)))
+    assert extract.settling_constant(time, values, 100e-9, 7e-3) == pytest.approx(40e-9, rel=0.01)
+
+
+def test_falling_settling_constant():
+    time = np.linspace(0, 1e-6, 5001)
+    values = np.where(time < 500e-9, 5e-3, 5e-3 * np.exp(-(time - 500e-9) / 8e-9))
+    assert extract.settling_constant(time, values, 500e-9, 5e-3, final=0.0) == pytest.approx(8e-9, rel=0.02)
+
+
+def test_settling_that_never_arrives_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(extract.ExtractionError):
+        extract.settling_constant(time, 0.2 * np.ones_like(time), 100e-9, 1.0)
+
+
+def test_carrier_amplitude():
+    time = np.arange(0, 100e-9, 20e-12)
+    values = 0.3 * np.sin(2 * np.pi * 2.44e9 * time + 0.4) + 0.05 * np.sin(2 * np.pi * 4.88e9 * time)
+    assert extract.carrier_amplitude(time, values, 20e-9, 60e-9) == pytest.approx(0.3, rel=2e-3)
+
+
+def test_short_window_fails():
+    time = np.arange(0, 100e-9, 20e-12)
+    with pytest.raises(extract.ExtractionError):
+        extract.carrier_amplitude(time, np.sin(2 * np.pi * 2.44e9 * time), 10e-9, 11e-9)
+
+
+def test_step_amplitudes():
+    time = np.arange(0, 180e-9, 20e-12)
+    levels = np.array([0.1, 0.2, 0.4])
+    envelope = levels[np.minimum((time // 60e-9).astype(int), 2)]
+    carrier = np.sin(2 * np.pi * 2.44e9 * time)
+    incident, delivered = extract.step_amplitudes(time, envelope * carrier, 3 * envelope * carrier, 60e-9, 3)
+    assert incident == pytest.approx(levels / 2, rel=2e-3)
+    assert delivered == pytest.approx(3 * levels, rel=2e-3)
+
+
+def test_rapp_fit_recovers_its_curve():
+    incident = 0.01 * 2 ** np.arange(10)
+    delivered = extract.rapp(incident, 6.0, 0.8, 2.5)
+    gain, vsat, smoothness = extract.fit_rapp(incident, delivered)
+    assert gain == pytest.approx(6.0, rel=0.01)
+    assert vsat == pytest.approx(0.8, rel=0.01)
+    assert smoothness == pytest.approx(2.5, rel=0.02)
+
+
+def test_rapp_fit_needs_points():
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_rapp([0.1, 0.2], [1.0, 2.0])
+
+
+def test_one_db_point_of_a_rapp_curve():
+    incident = np.linspace(1e-4, 1.0, 20001)
+    delivered = extract.rapp(incident, 8.0, 0.7, 2.0)
+    swept = extract.output_1db(incident, delivered)
+    assert swept == pytest.approx(extract.rapp_output_1db(0.7, 2.0), rel=1e-3)
+    # the 1 dB point lies below saturation and above half of it for this smoothness
+    assert 0.35 < swept < 0.7
+
+
+def test_sweep_without_compression_fails():
+    incident = np.linspace(0.01, 0.1, 10)
+    with pytest.raises(extract.ExtractionError):
+        extract.output_1db(incident, 5 * incident)
+
+
+def test_amplitude_in_dbm():
+    assert extract.amplitude_dbm(0.224) == pytest.approx(-3.0, abs=0.02)
+    assert extract.amplitude_dbm(0.316) == pytest.approx(0.0, abs=0.02)
+
+
+def series_resistor(ohms):
+    frequency = skrf.Frequency(2.43, 2.45, 3, "GHz")
+    abcd = np.tile(np.array([[1, ohms], [0, 1]], dtype=complex), (3, 1, 1))
+    return skrf.Network(frequency=frequency, s=skrf.network.a2s(abcd, 50), z0=50)
+
+
+def test_cascade_is_not_a_sum_of_decibels():
+    single = extract.s21_db(series_resistor(50))
+    assert single == pytest.approx(20 * np.log10(100 / 150), abs=1e-6)
+    assert extract.cascade_s21_db(series_resistor(50), series_resistor(50)) == pytest.approx(20 * np.log10(100 / 200), abs=1e-6)
+
+
+def test_gain_at_a_frequency_not_swept_fails():
+    with pytest.raises(extract.ExtractionError):
+        extract.s21_db(series_resistor(50), 5e9)
+
+
+def test_energy():
+    time = np.linspace(0, 200e-9, 201)
+    current = np.where(time < 100e-9, 1e-3, 3e-3)
+    assert extract.energy(time, current, 1.8, 0, 100e-9) == pytest.approx(1.8e-3 * 100e-9, rel=0.02)
+    assert extract.energy(time, current, 1.8, 100e-9, 200e-9) == pytest.approx(5.4e-3 * 100e-9, rel=0.02)
+
+
+def four_port(admittance):
+    frequency = skrf.Frequency(2.43, 2.45, 3, "GHz")
+    return frequency, np.tile(np.array(admittance, dtype=complex), (3, 1, 1))
+
+
+def test_halves_joined_through_a_shared_ground_lead():
+    # input half: R1 from input to output, Rs from output to chip ground
+    r1, rs = 20.0, 100.0
+    frequency, y_front = four_port([[1 / r1, -1 / r1, 0, 0], [-1 / r1, 1 / r1 + 1 / rs, -1 / rs, 0],
+                                    [0, -1 / rs, 1 / rs, 0], [0, 0, 0, 0]])
+    front = skrf.Network(frequency=frequency, s=skrf.network.y2s(y_front, 50), z0=50, name="front")
+    # output half: a through connection, its ground and supply ports open
+    through = np.tile(np.array([[0, 1, 0, 0], [1, 0, 0, 0], [0, 0, 1, 0], [0, 0, 0, 1]], dtype=complex), (3, 1, 1))
+    back = skrf.Network(frequency=frequency, s=through, z0=50, name="back")
+    leads = {"ground": (2.0, 0.1e-9), "supply": (0.5, 1e-9)}
+
+    ground = 2.0 + 2j * np.pi * 2.44e9 * 0.1e-9
+    parallel = 1 / (1 / 50 + 1 / (rs + ground))
+    expected = 20 * np.log10(abs(2 * parallel / (50 + r1 + parallel)))
+    assert extract.joined_s21_db(front, back, leads) == pytest.approx(expected, abs=1e-6)
+
+
+def test_sparameters_by_column_name(tmp_path):
+    names = [f"S_{row}_{column}" for row in (1, 2) for column in (1, 2)]
+    header = ["frequency"] + [name for name in names for _ in (0, 1)]
+    write_table(tmp_path / "s.txt", header, [[2.44e9, 0.1, 0.0, 0.0, 0.0, 2.0, 0.5, 0.1, 0.0]])
+    network = extract.read_sparameters(tmp_path / "s.txt", 2, "half")
+    assert network.s[0, 1, 0] == pytest.approx(2.0 + 0.5j)
+
+
+def test_sparameters_in_another_order_fail(tmp_path):
+    names = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
+    header = ["frequency"] + [name for name in names for _ in (0, 1)]
+    write_table(tmp_path / "s.txt", header, [[2.44e9, 0.1, 0.0, 2.0, 0.5, 0.0, 0.0, 0.1, 0.0]])
+    with pytest.raises(extract.ExtractionError):
+        extract.read_sparameters(tmp_path / "s.txt", 2, "half")
+
+
+def test_leads_of_the_bench():
+    from conftest import ROOT
+    leads = extract.read_leads(ROOT / "benches" / "leads.inc")
+    assert leads["supply"] == pytest.approx((0.5, 1e-9))
+    assert leads["ground"] == pytest.approx((0.05, 0.1e-9))

@@ -33,7 +33,7 @@ The coils Lin, L1 and L2 are placed outside the core, with a Q of 10.
 | gersa_drv | 120-finger cascode, Cout, 138 ohm drain load, gate resistor, cascode bypass | xschem/gersa_drv.sch | layout/gersa_drv.tcl |
 | gersa_decap | Cin, Ccc, supply branches for vdd_lna and vdd_drv, MIM decoupling | xschem/gersa_decap.sch | not yet |
 | gersa_rf | the five analog blocks, the coils and the estimated loads of the routes between blocks | spice/gersa_rf.spice | |
-| gersa_seq | wake-up sequencer, synthesised to sky130_fd_sc_hd | rtl/gersa_seq.sv | |
+| gersa_seq | wake-up sequencer, placed and routed on sky130_fd_sc_hd by the kit's OpenROAD flow | rtl/gersa_seq.sv | flow/config.mk |
 | gersa | the macro: gersa_rf and gersa_seq | spice/gersa.spice | |
 
 The macro's ports are rf_in, rf_out, vdd, vss, clk, power_down and ready.
@@ -58,7 +58,7 @@ blocks extracted together.
 | Block | Area | Picture |
 |---|---|---|
 | gersa_bias | 20070 um2 (202 x 99 um) | doc/plots/gersa_bias_layout.png |
-| gersa_mirror | 40050 um2 (184 x 218 um) | doc/plots/gersa_mirror_layout.png |
+| gersa_mirror | 36086 um2 (181 x 199 um) | doc/plots/gersa_mirror_layout.png |
 | gersa_lna | 9927 um2 (101.5 x 97.8 um) | doc/plots/gersa_lna_layout.png |
 | gersa_drv | 11003 um2 (112.5 x 97.8 um) | doc/plots/gersa_drv_layout.png |
 
@@ -128,12 +128,13 @@ where the design departs from the architecture.
 
 ## Using it
 
-The project needs ngspice, xschem, Yosys with read_slang, Magic, Netgen,
-KLayout, GNU make, Python 3 with the packages in requirements.txt, the
-SKY130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off
-command. Only a last line of `SIGNOFF PASS` from `signoff run` is a
-sign-off. `SIGNOFF OPEN` means that every failure is listed in
-signoff/pending.
+The project needs ngspice, Icarus Verilog, Verilator, xschem, Yosys with
+read_slang, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`
+(default /opt/orfs/flow), Magic, Netgen, KLayout, GNU make, Python 3 with
+the packages in requirements.txt, the SKY130A kit under `PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a last line of
+`SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that
+every failure is listed in signoff/pending.
 
 To build the netlists, the sequencer's cells and the four layouts:
 
@@ -160,6 +161,11 @@ macro's and one for each drawn block):
 ```
 make check
 ```
+
+The sequencer's own benches (the RTL in ngspice through d_cosim with the
+envelope model, the Icarus reset test and the Verilator lint) run on their
+own with `make seq-bench`, which leaves its logs and waveforms in
+build/tb/seq_bench.
 
 Runs too long for CI are make targets whose results are kept in doc/:
 `make crossings` (each block's shortest benches at the crossings of
