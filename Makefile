@@ -90,13 +90,16 @@ plots: layout
 # Run the benches behind the datasheet's curves once, outside CI
 datasheet-runs: all
 	@rm -rf $(DATASHEET) && mkdir -p $(DATASHEET)
-	signoff sim -j 5 $(CONFIG) sparams tempco --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
-	    --out $(DATASHEET)/corners > $(DATASHEET)/corners.log 2>&1 || { tail -20 $(DATASHEET)/corners.log; exit 1; }
-	signoff sim -j 3 $(CONFIG) compression chain model --corner tt \
-	    --out $(DATASHEET)/typical > $(DATASHEET)/typical.log 2>&1 || { tail -20 $(DATASHEET)/typical.log; exit 1; }
 	@echo "extracted layout, make datasheet-runs at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo '+changes')" \
 	    > $(DATASHEET)/label.txt
-	@cat $(DATASHEET)/corners.log $(DATASHEET)/typical.log
+	@status=0; \
+	signoff sim -j 3 $(CONFIG) compression chain model --corner tt \
+	    --out $(DATASHEET)/typical > $(DATASHEET)/typical.log 2>&1 & typical=$$!; \
+	signoff sim -j 4 $(CONFIG) sparams tempco --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
+	    --out $(DATASHEET)/corners > $(DATASHEET)/corners.log 2>&1 || status=1; \
+	wait $$typical || status=1; \
+	cat $(DATASHEET)/corners.log $(DATASHEET)/typical.log; \
+	if [ $$status -ne 0 ]; then rm -f $(DATASHEET)/label.txt; exit 1; fi
 
 test:
 	$(PYTHON) -m pytest -q tests
