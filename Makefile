@@ -9,7 +9,7 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/gersa_seq/base
 CONFIG := signoff/gersa.toml
-DATASHEET := build/datasheet
+RUNS := build/signoff/gersa
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml)))
 BENCHES := sparams tempco compression chain supply startup mirror
 CROSSINGS := crossings/gersa_crossings.toml
@@ -17,7 +17,7 @@ CROSSING_CORNERS := ss_cold_nominal ff_hot_low_supply ss_hot_low_passives ss_col
 	ff_hot_high_passives ff_cold_high_passives sf fs
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists sequencer layout model bursts plots datasheet-runs test seq-bench sim-tt signoff check crossings mismatch clean
+.PHONY: all netlists sequencer layout model bursts plots test seq-bench sim-tt signoff check crossings mismatch clean
 
 DRAWN := gersa_bias gersa_mirror gersa_lna gersa_drv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
@@ -76,30 +76,16 @@ build/seq/gersa_seq.spice: $(FLOW_RESULTS)/6_final.v scripts/verilog_to_spice.py
 	@mkdir -p build/seq
 	$(PYTHON) scripts/verilog_to_spice.py --ports "clk power_down fast_charge stage_enable ready" $< $(CELL_SPICE) $@
 
-# Picture each drawn block, and draw the datasheet's curves from the runs below
+# Picture each drawn block, and draw the datasheet's curves from the last signoff run
 plots: layout
 	@mkdir -p doc/plots
 	@for cell in $(DRAWN); do \
 	    [ -f build/layout/$$cell.gds ] || continue; \
 	    $${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
 	done
-	@test -s $(DATASHEET)/label.txt || { echo "plots: no datasheet runs in $(DATASHEET) (make datasheet-runs)"; exit 1; }
-	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET)/typical doc/plots --corners $(DATASHEET)/corners \
-	    --model-runs $(DATASHEET)/typical --label "$$(cat $(DATASHEET)/label.txt)"
-
-# Run the benches behind the datasheet's curves once, outside CI
-datasheet-runs: all
-	@rm -rf $(DATASHEET) && mkdir -p $(DATASHEET)
-	@echo "extracted layout, make datasheet-runs at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo '+changes')" \
-	    > $(DATASHEET)/label.txt
-	@status=0; \
-	signoff sim -j 3 $(CONFIG) compression chain model --corner tt \
-	    --out $(DATASHEET)/typical > $(DATASHEET)/typical.log 2>&1 & typical=$$!; \
-	signoff sim -j 4 $(CONFIG) sparams tempco --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
-	    --out $(DATASHEET)/corners > $(DATASHEET)/corners.log 2>&1 || status=1; \
-	wait $$typical || status=1; \
-	cat $(DATASHEET)/corners.log $(DATASHEET)/typical.log; \
-	if [ $$status -ne 0 ]; then rm -f $(DATASHEET)/label.txt; exit 1; fi
+	@test -s $(RUNS)/label.txt || { echo "plots: no finished signoff run in $(RUNS) (make signoff)"; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py $(RUNS) doc/plots --corners $(RUNS) --model-runs $(RUNS) \
+	    --label "$$(cat $(RUNS)/label.txt)"
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -116,12 +102,14 @@ sim-tt: all
 signoff: all
 	@mkdir -p build/logs
 	@status=0; \
+	label="extracted layout, make signoff at $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unversioned tree')$$(git diff --quiet HEAD 2>/dev/null || echo ' with changes')"; \
 	signoff run -j 6 $(CONFIG) > build/logs/$(notdir $(CONFIG)).log 2>&1 & macro=$$!; \
 	for config in $(BLOCK_CONFIGS); do \
 	    signoff run -j 2 $$config > build/logs/$$(basename $$config).log 2>&1 || status=1; \
 	    echo "== signoff run $$config"; cat build/logs/$$(basename $$config).log; \
 	done; \
 	wait $$macro || status=1; \
+	echo "$$label" > $(RUNS)/label.txt; \
 	echo "== signoff run $(CONFIG)"; cat build/logs/$(notdir $(CONFIG)).log; \
 	exit $$status
 
