@@ -56,9 +56,9 @@ First review
      - medium
      - The gate is a sky130_fd_sc_hd__or2_1 placed by hand, held high in
        power-down. The chain bench releases 1 ns after a rising edge.
-     - chain (wake) at every corner. The sequencer's own bench, with
-       releases at both clock levels, is not built yet and is listed in
-       signoff/pending.
+     - chain (wake) at every corner, and seq_bench (sequencer_bench),
+       whose d_cosim run releases power_down at both clock levels, 1 ns
+       after and 2 ns before rising edges, and pulses it in every state.
    * - R6
      - The settled envelope was taken from the end of the same run, only
        581 ns after the filter was released.
@@ -83,8 +83,9 @@ First review
      - medium
      - The or2_1 gate is placed by hand. The supply bench runs the
        synthesised netlist with the clock running.
-     - supply (pd_current) at ff_hot on the synthesised netlist. The
-       routed netlist comes with the flow, which is not built yet.
+     - supply (pd_current) at ff_hot on the routed netlist of the kit's
+       OpenROAD flow, whose clock_gate keeps its A pin as the only load of
+       clk (checked by flow/timing.tcl in seq_flow).
    * - R9
      - A power-up with power_down low leaves the sequencer unreset.
      - low
@@ -274,3 +275,82 @@ Review of the changed plan
      - iref within 1.5 % over the supply, and the rest of the 0.5 dB of
        S21 in the replicas' and stages' own supply rejection.
      - The supply sweep in the design note "Bias core supply rejection".
+
+Review of the model and the sequencer's flow
+--------------------------------------------
+
+The model bench, the sequencer's own benches and its pass through the
+OpenROAD flow were read as decks, scripts and netlists. Cases E1 to E5 were
+met in runs, and E6 was worked through from the RTL and the SDC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The model's gain, a cascade of the two stages' two-port
+       S-parameters each on its own leads, read 0.91 dB below gersa_rf at
+       tt and 1.13 dB at ss_cold, because the driver's output current
+       returns through the shared ground lead into the input stage.
+     - high
+     - Each half is simulated as a four-port with its chip ground and
+       supply as ports, and the halves are joined at the driver gate and
+       to one ground lead and one supply lead (design note "Model gain and
+       the shared ground lead").
+     - model (model_gain) at every corner, within 0.04 dB at tt, ss_cold
+       and ff_hot in the first runs.
+   * - E2
+     - No row on the model could catch a slow bias: model_gain compares
+       the model with transistors of the same netlist, so a slip moves
+       both, and wake_energy is a stretch row.
+     - medium
+     - A project row, model_ready_error, holds the model's gain error at
+       the ready edge of the nominal sequence within 1 dB at every corner.
+     - The planted fault tests/faults/filter_cap.patch (ten times the
+       driver's filter array, schematic and layout alike), which read
+       1.64 dB at tt against 0.06 dB without it.
+   * - E3
+     - The flow's final netlist lists its ports by name, and the benches
+       connect the sequencer by position, so power_down drove the
+       fast_charge pin (9.4 uA in power-down at tt, ready after 31 ns).
+     - high
+     - scripts/verilog_to_spice.py writes the ports in the order that it
+       is given and fails when the sets differ (design note "Routed
+       sequencer port order").
+     - supply (pd_current, ready_ns) and chain (ready_time) on the routed
+       netlist, and the tests of scripts/verilog_to_spice.py.
+   * - E4
+     - A reset test that runs the clock before its power_down pulse
+       passes an unreset sequencer, because Icarus walks the state from X
+       to READY in 14 edges.
+     - medium
+     - The reset test checks that every register is X first and pulses
+       power_down before the first rising edge (design note "Sequencer
+       bench traps").
+     - seq_bench (sequencer_reset).
+   * - E5
+     - A d_cosim bridge written from bit 0 upwards swaps clk and
+       power_down, and the bench's own reference would then judge the
+       wrong signals.
+     - medium
+     - The deck lists each vector top bit first (design note "Sequencer
+       bench traps").
+     - seq_bench (sequencer_bench), whose checks fail on a swapped list,
+       and the planted fault tests/faults/ready_early.patch.
+   * - E6
+     - The power_down release is asynchronous to clk, and its reset
+       removal at the state and output registers is timed only against
+       the release that the SDC gives (1 ns after a rising edge).
+     - low
+     - A release never makes a rising edge of the gated clock, and the
+       two-stage synchroniser holds every state and output register's D
+       at its reset value until the second edge after the release, so a
+       removal miss at the first edge cannot change an output.
+     - seq_bench (releases at both clock levels and 2 ns before an edge)
+       and seq_flow (slack at slow and fast).
+

@@ -166,6 +166,7 @@ def main():
         raise BurstError(f"no model card at {arguments.card}")
     if not OSDI.is_file():
         raise BurstError(f"{OSDI} is not built")
+    arguments.folder = arguments.folder.resolve()
     arguments.folder.mkdir(parents=True, exist_ok=True)
     volts = card_volts(arguments.card)
     rows = []

@@ -90,7 +90,7 @@ def plot_compression(runs, model_runs, output, label):
     time = envelope.column(table, "time")
     times, source = envelope.envelope(time, envelope.column(table, "v_source"))
     _, delivered = envelope.envelope(time, envelope.column(table, "v_out"))
-    chosen = times > 40e-9
+    chosen = times > 60e-9
     power = 10 * np.log10(delivered[chosen] ** 2 / 100 / 1e-3)
     gain = 20 * np.log10(2 * delivered[chosen] / source[chosen])
     figure, axes = plt.subplots(figsize=SIZE)
@@ -103,6 +103,7 @@ def plot_compression(runs, model_runs, output, label):
                   linestyle="--", label="envelope model")
     axes.axvline(-3, color="0.5", linestyle="--", linewidth=0.8)
     axes.set_xlim(-30, 10)
+    axes.set_ylim(gain.max() - 5, gain.max() + 1)
     axes.set_xlabel("Output power (dBm)")
     axes.set_ylabel("Gain (dB)")
     axes.grid(True, linewidth=0.3)

@@ -126,3 +126,49 @@ does, raised the hot-to-cold iref ratio from 1.41 in the first circuit to
 1.48 and 1.54, because the Kx drain then climbs with temperature and its
 drain-induced barrier lowering adds a PTAT term. The g2 stack falls with
 temperature and brings the ratio to 1.35.
+
+Output branch headroom
+----------------------
+
+The output copy MO and its cascode MCO sit between RO and iref, and the
+mirror's reference diodes (four PMOS units in parallel) hold iref one PMOS
+Vsg below vdd. At ss_cold and 1.62 V that Vsg is 1.21 V with a threshold
+of 1.12 V, so iref sits at 0.41 V, RO takes 0.10 V, and MO and MCO keep
+0.108 V and 0.084 V over Vdsat (MO in weak inversion), short of the 0.15 V
+of GERSA architecture, section Budgets. MO's share is set by c1 inside the
+bias block, so the mirror alone cannot mend it. Both margins together need
+about 0.11 V more room at iref, which a wider reference diode cannot give
+that close to its threshold.
+
+Operating points were read from a 3 us transient of the bias, the mirror
+and both stages on the schematics, with the corner headers and .spiceinit
+of the mirror bench, in a scratch copy of the project. Start-up, wake-up,
+power-down current, mismatch and the mirror bench's error were not run for
+any attempt.
+
+=== =============================================== =================== ==============================================
+No. Change                                          MO / MCO over Vdsat Result
+=== =============================================== =================== ==============================================
+1   MCO 16 units instead of 4, RC at 29.7, 24       0.156 / 0.056,      the best even split is about 0.11 V each, and
+    and 20 um                                       0.124 / 0.092,      iref moves 2.3 % with MO's drain voltage
+                                                    0.101 / 0.117 V
+2   RC 38 um; the mirror's PMOS gates on a new net  0.159 / 0.231 V     two stable states: everywhere except ss_cold
+    pgate, 20 kohm from iref to pgate, and a sink                       at 1.62 V the circuit settles with pgate
+    from pgate fed by a sixth reference unit                            pulled down, iref about 0.04 V below vdd and
+    through an NMOS mirror                                              the stages at 28 to 123 mA
+3   RC 38 um; pgate as in 2, 65 kohm from iref to   0.158 / 0.191 V     iref 84.5 uA at tt and within -0.86 / +0.72 %
+    pgate, and a 160 kohm sink from pgate through                       over the supply at tt, ss_cold and ff_hot, but
+    a switch opened in power-down                                       the stages carry the sink current as well:
+                                                                        +10 % at tt, and stage 1 moves -4.3 / +4.2 %
+                                                                        over the supply against -2.7 / +2.4 %
+=== =============================================== =================== ==============================================
+
+None of the attempts was kept. The level shift of attempts 2 and 3 gives
+the room, but its current must follow iref and fall with pgate. A sink
+that rises as pgate falls makes the second state of attempt 2, and a
+resistor sink makes the stage currents follow vdd. A sink scaled from a
+second output of gersa_bias would change both blocks and their ports, and
+was not tried. Lengthening RC alone also raises iref by about 3 %, through
+the drain-induced barrier lowering of the short MO fingers. In the design
+as it is, both devices stay in saturation at ss_cold and 1.62 V.
+

@@ -1,0 +1,44 @@
+Envelope model runs
+===================
+
+Three failures were met while the envelope model was brought up. None
+changed a figure of the design.
+
+Gain sweep in power-down
+------------------------
+
+The first model deck swept the input with a DC analysis on the same
+instance that the wake-up transient drives from PWL sources. A DC analysis
+takes each PWL source at its value at time zero, so the sweep ran in
+power-down and every output was zero, and the bench stopped with no
+compression point.
+
+Fix: the deck holds a second instance enabled by static sources for the
+sweep, and the woken instance keeps the PWL sequence.
+
+Zero drive after power-down
+---------------------------
+
+The first burst train stopped with "Timestep too small" on the output
+about 2.5 us after the first power-down. The bias had decayed to zero, and
+the Rapp term raised the drive to a power, whose derivative OpenVAF forms
+by dividing by the base.
+
+Fix: the model raises the square of the drive over the saturation
+amplitude, plus 1e-30, to the smoothness. The square keeps the power real
+if the bias undershoots zero, and the floor keeps its derivative finite.
+The model's tests and the model bench's figures were unchanged.
+
+Burst trains at a 10 ns ceiling
+-------------------------------
+
+The train of 10 us bursts every 100 us had not finished after 10 CPU
+minutes, while the train of 100 us bursts every 1 ms took seconds. The
+per-burst measure statements each scanned the whole 10 ms record, and the
+waveform written at a 10 ns ceiling ran to hundreds of megabytes.
+
+Fix: the train deck writes one waveform, which model/bursts.py reads and
+measures, and the ceiling is 100 ns. The model holds no carrier or clock
+(each is an envelope or a level), and the step still follows the bias
+constants through the truncation error. Both trains take about 3 s, and
+the first train's figures moved by at most 0.01 dB and 0.002 nJ.
