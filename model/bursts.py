@@ -11,14 +11,18 @@ from pathlib import Path
 
 import numpy as np
 
+import sequence
+
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "gersa_envelope.osdi"
 
-# Each wake-up as the sequencer gives it from a release 1 ns after a rising edge
-STAGE_ENABLE = 124e-9
-FAST_CHARGE_OPEN = 311e-9
-READY = 374.5e-9
-EDGE = 1e-9
+# Each wake-up as the sequencer gives it from a release 1 ns after a rising edge.
+# A release edge starts at each burst's start, so every event follows half an edge later.
+EDGE = sequence.EDGE
+EVENTS = sequence.events("after")
+STAGE_ENABLE = EVENTS["stage_enable"]
+FAST_CHARGE_OPEN = EVENTS["fast_charge_open"]
+READY = EVENTS["ready"] + EDGE / 2
 FIRST_RELEASE = 20e-9
 
 LENGTH = 10e-3
@@ -40,10 +44,6 @@ def releases(burst, period):
     return [FIRST_RELEASE + index * period for index in range(count)], burst
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.12g} {value}" for time, value in points) + ")"
-
-
 def control_sources(starts, burst):
     """power_down, stage_enable and fast_charge for every burst of a train."""
     down, enable, charge = [(0, "{vdd}")], [(0, 0)], [(0, "{vdd}")]
@@ -52,9 +52,9 @@ def control_sources(starts, burst):
         down += [(start, "{vdd}"), (start + EDGE, 0), (stop, 0), (stop + EDGE, "{vdd}")]
         enable += [(start + STAGE_ENABLE, 0), (start + STAGE_ENABLE + EDGE, "{vdd}"), (stop, "{vdd}"), (stop + EDGE, 0)]
         charge += [(start + FAST_CHARGE_OPEN, "{vdd}"), (start + FAST_CHARGE_OPEN + EDGE, 0), (stop, 0), (stop + EDGE, "{vdd}")]
-    return [f"vpower_down power_down 0 {pwl(down)}",
-            f"vstage_enable stage_enable 0 {pwl(enable)}",
-            f"vfast_charge fast_charge 0 {pwl(charge)}"]
+    return [f"vpower_down power_down 0 {sequence.pwl(down)}",
+            f"vstage_enable stage_enable 0 {sequence.pwl(enable)}",
+            f"vfast_charge fast_charge 0 {sequence.pwl(charge)}"]
 
 
 def write_deck(path, card, name, starts, burst):
