@@ -1,15 +1,22 @@
 """Envelope model parameters from block runs"""
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import skrf
 from skrf.circuit import Circuit
-from scipy.optimize import curve_fit
+from scipy.optimize import curve_fit, least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
+from envelope import MeasureError, read_table  # noqa: E402
+from envelope import envelope as carrier_envelope  # noqa: E402
 
 CARRIER_HZ = 2.44e9
 LOAD_OHM = 50.0
 ONE_DB = 10 ** (1 / 20)
+BAND_DB = 1.0
 
 
 class ExtractionError(Exception):
@@ -21,28 +28,16 @@ def integrate(values, time):
 
 
 def read_columns(path, names):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    """Named columns of an ngspice wrdata file, with its scale as "scale"."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise ExtractionError(f"cannot read {path}: {error}") from error
-    missing = [name for name in names if name not in header]
+        table = read_table(path)
+    except MeasureError as error:
+        raise ExtractionError(str(error)) from error
+    missing = [name for name in names if name not in table]
     if missing:
-        raise ExtractionError(f"{path}: no column {', '.join(missing)} in {header}")
-    if len(rows) < 2:
-        raise ExtractionError(f"{path}: fewer than two rows")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ExtractionError(f"{path}: unreadable row ({error})") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise ExtractionError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(data)):
-        raise ExtractionError(f"{path}: value that is not finite")
-    columns = {name: data[:, header.index(name)] for name in names}
-    columns["scale"] = data[:, 0]
+        raise ExtractionError(f"{path}: no column {', '.join(missing)} in {list(table)}")
+    columns = {name: table[name] for name in names}
+    columns["scale"] = next(iter(table.values()))
     return columns
 
 
@@ -68,20 +63,13 @@ def cascade_s21_db(front, back, frequency=CARRIER_HZ):
 
 
 def read_sparameters(path, ports, name):
-    """A network from wrdata columns S_1_1 S_1_2 ... in row order, each as real and imaginary parts."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-        data = np.array(rows, dtype=float)
-    except (OSError, ValueError) as error:
-        raise ExtractionError(f"cannot read {path}: {error}") from error
-    expected = [f"S_{row}_{column}" for row in range(1, ports + 1) for column in range(1, ports + 1)]
-    if header[1::2] != expected or header[2::2] != expected or data.ndim != 2 or data.shape[1] != 1 + 2 * ports ** 2:
-        raise ExtractionError(f"{path}: columns are not S_1_1 to S_{ports}_{ports} as real and imaginary pairs")
-    matrix = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(-1, ports, ports)
-    frequency = skrf.Frequency.from_f(data[:, 0], unit="hz")
-    return skrf.Network(frequency=frequency, s=matrix, z0=50, name=name)
+    """A network from wrdata columns real(S_1_1) imag(S_1_1) real(S_1_2) ... in row order."""
+    elements = [f"S_{row}_{column}" for row in range(1, ports + 1) for column in range(1, ports + 1)]
+    parts = [f"{part}({element})" for element in elements for part in ("real", "imag")]
+    data = read_columns(path, parts)
+    values = np.column_stack([data[f"real({element})"] + 1j * data[f"imag({element})"] for element in elements])
+    frequency = skrf.Frequency.from_f(data["scale"], unit="hz")
+    return skrf.Network(frequency=frequency, s=values.reshape(-1, ports, ports), z0=50, name=name)
 
 
 def read_leads(path):
@@ -171,14 +159,133 @@ def carrier_amplitude(time, values, start, stop, frequency=CARRIER_HZ):
     return float(2 * abs(phasor))
 
 
-def step_amplitudes(time, source, output, step, count):
-    """Incident and output carrier amplitudes over the last half of each amplitude step."""
+def window_amplitudes(time, source, output, windows):
+    """Incident and output carrier amplitudes over each (start, stop) window of a stepped run."""
     incident, delivered = [], []
-    for index in range(count):
-        start, stop = (index + 0.5) * step, (index + 1) * step
+    for start, stop in windows:
         incident.append(carrier_amplitude(time, source, start, stop) / 2)
         delivered.append(carrier_amplitude(time, output, start, stop))
     return np.array(incident), np.array(delivered)
+
+
+def gain_envelope(time, source, output):
+    """Window centres and transducer gain in dB of a carrier run, one window a cycle."""
+    try:
+        centres, incident = carrier_envelope(time, source)
+        _, delivered = carrier_envelope(time, output)
+    except MeasureError as error:
+        raise ExtractionError(str(error)) from error
+    if np.any(incident <= 1e-9):
+        raise ExtractionError("the source has no carrier in part of the run")
+    with np.errstate(divide="ignore"):
+        return centres, 20 * np.log10(2 * delivered / incident)
+
+
+def last_outside(time, gain_db, settled_db, after, band_db=BAND_DB):
+    """Last time after `after` at which the gain leaves the band around its settled value.
+
+    The record must end inside the band, so that the time is known."""
+    chosen = time >= after
+    time, excess = time[chosen], np.abs(np.asarray(gain_db)[chosen] - settled_db) - band_db
+    if time.size < 2:
+        raise ExtractionError(f"no gain recorded after {after:g} s")
+    outside = np.flatnonzero(~(excess <= 0))
+    if outside.size == 0:
+        raise ExtractionError(f"the gain is never outside {band_db:g} dB of settled after {after:g} s")
+    last = outside[-1]
+    if last == time.size - 1:
+        raise ExtractionError(f"the gain is still outside {band_db:g} dB of settled when the record ends")
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def wake_response(time, stage_enable, fast_charge_open, tau, step, tau_step, tau_filter):
+    """Bias level of the model after a release: first order from stage_enable, then the step
+    when fast_charge opens, decaying with tau_step, and the rest through tau_filter."""
+    time = np.asarray(time, dtype=float)
+    closed = 1 - np.exp(-np.clip(time - stage_enable, 0, None) / tau)
+    since = np.clip(time - fast_charge_open, 0, None)
+    left = math.exp(-(fast_charge_open - stage_enable) / tau)
+    opened = 1 - left * np.exp(-since / tau_filter) - step * np.exp(-since / tau_step)
+    return np.where(time < stage_enable, 0.0, np.where(time < fast_charge_open, closed, opened))
+
+
+def fit_wake(time, gain_db, settled_db, stage_enable, fast_charge_open, stop):
+    """Settling constants and fast_charge step of the model from a woken envelope.
+
+    tau puts the model into the 1 dB band when the envelope enters it before
+    fast_charge opens, or, where it never does, gives the envelope's deficit just
+    before the opening. step, tau_step and tau_filter are a least-squares fit to
+    the deficit from the opening to stop."""
+    time = np.asarray(time, dtype=float)
+    ratio = 10 ** ((np.asarray(gain_db, dtype=float) - settled_db) / 20)
+    if fast_charge_open - stage_enable < 20e-9 or stop - fast_charge_open < 20e-9:
+        raise ExtractionError("the envelope must run at least 20 ns on each side of the opening")
+    closed = (time > stage_enable) & (time < fast_charge_open - 2e-9)
+    if np.count_nonzero(closed) < 10:
+        raise ExtractionError("too few envelope points between stage_enable and the opening")
+    band = 10 ** (-BAND_DB / 20)
+    outside = np.flatnonzero(~(np.abs(gain_db[closed] - settled_db) <= BAND_DB))
+    closed_time = time[closed]
+    if outside.size == 0:
+        raise ExtractionError("the envelope is inside the band from stage_enable on")
+    if outside[-1] < closed_time.size - 1:
+        entry = last_outside(closed_time, gain_db[closed], settled_db, stage_enable)
+        tau = (entry - stage_enable) / math.log(1 / (1 - band))
+    else:
+        deficit = 1 - float(ratio[closed][-1])
+        if not 0 < deficit < 1:
+            raise ExtractionError("the envelope before the opening lies outside its range")
+        tau = (closed_time[-1] - stage_enable) / math.log(1 / deficit)
+
+    after = (time >= fast_charge_open) & (time <= stop)
+    if np.count_nonzero(after) < 10:
+        raise ExtractionError("too few envelope points after the opening")
+
+    def deficit(moment, step, tau_step, tau_filter):
+        return 1 - wake_response(moment, stage_enable, fast_charge_open, tau, step, tau_step, tau_filter)
+
+    try:
+        values, _ = curve_fit(deficit, time[after], 1 - ratio[after], p0=(0.02, 10e-9, 40e-9),
+                              bounds=([-0.5, 0.2e-9, 0.5e-9], [0.9, 1e-6, 1e-6]), x_scale=(0.01, 1e-8, 1e-8))
+    except (RuntimeError, ValueError) as error:
+        raise ExtractionError(f"fast_charge step fit failed: {error}") from error
+    step, tau_step, tau_filter = (float(value) for value in values)
+    return {"tau": tau, "step": step, "tau_step": tau_step, "tau_filter": tau_filter}
+
+
+def settled_steps(time, gain_db, starts, length, skip):
+    """Settled gain of each amplitude step and the constant with which the bias follows.
+
+    Each step's gain is fitted from skip to its end as settled - change exp(-t / tau),
+    with one tau for every step, because the same bias network follows the carrier."""
+    time = np.asarray(time, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    pieces = []
+    for start in starts:
+        chosen = (time >= start + skip) & (time <= start + length)
+        if np.count_nonzero(chosen) < 10:
+            raise ExtractionError(f"too few envelope points in the step at {start:g} s")
+        pieces.append((time[chosen] - start, gain_db[chosen]))
+
+    def residual(values):
+        tau = values[0]
+        return np.concatenate([settled - change * np.exp(-moment / tau) - gain
+                               for (moment, gain), settled, change in zip(pieces, values[1::2], values[2::2])])
+
+    guess = [20e-9]
+    lower, upper = [2e-9], [200e-9]
+    for _, gain in pieces:
+        guess += [gain[-1], 0.0]
+        lower += [gain[-1] - 3.0, -20.0]
+        upper += [gain[-1] + 3.0, 20.0]
+    try:
+        result = least_squares(residual, guess, bounds=(lower, upper), x_scale=[1e-8] + [0.1] * (2 * len(pieces)))
+    except ValueError as error:
+        raise ExtractionError(f"settled step fit failed: {error}") from error
+    if not result.success:
+        raise ExtractionError(f"settled step fit failed: {result.message}")
+    return np.array(result.x[1::2]), float(result.x[0])
 
 
 def rapp(amplitude, gain, vsat, smoothness):

@@ -26,6 +26,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 sp lin 3 2.43g 2.45g
-wrdata front.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+wrdata front.txt real(S_1_1) imag(S_1_1) real(S_1_2) imag(S_1_2) real(S_1_3) imag(S_1_3) real(S_1_4) imag(S_1_4) real(S_2_1) imag(S_2_1) real(S_2_2) imag(S_2_2) real(S_2_3) imag(S_2_3) real(S_2_4) imag(S_2_4) real(S_3_1) imag(S_3_1) real(S_3_2) imag(S_3_2) real(S_3_3) imag(S_3_3) real(S_3_4) imag(S_3_4) real(S_4_1) imag(S_4_1) real(S_4_2) imag(S_4_2) real(S_4_3) imag(S_4_3) real(S_4_4) imag(S_4_4)
 .endc
 .end

@@ -64,14 +64,99 @@ def test_short_window_fails():
         extract.carrier_amplitude(time, np.sin(2 * np.pi * 2.44e9 * time), 10e-9, 11e-9)
 
 
-def test_step_amplitudes():
+def test_window_amplitudes():
     time = np.arange(0, 180e-9, 20e-12)
     levels = np.array([0.1, 0.2, 0.4])
     envelope = levels[np.minimum((time // 60e-9).astype(int), 2)]
     carrier = np.sin(2 * np.pi * 2.44e9 * time)
-    incident, delivered = extract.step_amplitudes(time, envelope * carrier, 3 * envelope * carrier, 60e-9, 3)
+    windows = [(30e-9, 58e-9), (95e-9, 118e-9), (150e-9, 178e-9)]
+    incident, delivered = extract.window_amplitudes(time, envelope * carrier, 3 * envelope * carrier, windows)
     assert incident == pytest.approx(levels / 2, rel=2e-3)
     assert delivered == pytest.approx(3 * levels, rel=2e-3)
+
+
+def test_gain_envelope_of_a_known_tone():
+    time = np.arange(0, 60e-9, 20e-12)
+    carrier = np.sin(2 * np.pi * 2.44e9 * time)
+    centres, gain = extract.gain_envelope(time, 0.1 * carrier, 0.2 * carrier)
+    assert gain == pytest.approx(np.full(gain.size, 20 * np.log10(4)), abs=0.01)
+    assert centres[0] > 0 and centres[-1] < 60e-9
+
+
+def test_gain_envelope_without_a_source_fails():
+    time = np.arange(0, 60e-9, 20e-12)
+    with pytest.raises(extract.ExtractionError):
+        extract.gain_envelope(time, np.zeros_like(time), np.sin(2 * np.pi * 2.44e9 * time))
+
+
+def test_last_time_outside_the_band():
+    time = np.linspace(0, 400e-9, 4001)
+    gain = 15 + 20 * np.log10(1 - np.exp(-np.clip(time - 100e-9, 0, None) / 30e-9) + 1e-9)
+    expected = 100e-9 + 30e-9 * np.log(1 / (1 - 10 ** (-1 / 20)))
+    assert extract.last_outside(time, gain, 15.0, 0.0) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_last_time_outside_takes_the_later_of_two_excursions():
+    time = np.linspace(0, 400e-9, 4001)
+    dip = np.where((time > 300e-9) & (time < 310e-9), -1.5, 0.0)
+    early = np.where(time < 200e-9, -3.0, 0.0) + dip
+    late = np.where(time < 100e-9, -3.0, 0.0) + dip
+    assert extract.last_outside(time, 15 + early, 15.0, 0.0) == pytest.approx(310e-9, abs=0.2e-9)
+    assert extract.last_outside(time, 15 + late, 15.0, 0.0) == pytest.approx(310e-9, abs=0.2e-9)
+    assert extract.last_outside(time, 15 + np.where(time < 200e-9, -3.0, 0.0), 15.0, 0.0) == \
+        pytest.approx(200e-9, abs=0.2e-9)
+
+
+def test_gain_above_the_band_counts_as_outside():
+    time = np.linspace(0, 400e-9, 4001)
+    gain = 15 + np.where(time < 150e-9, 2.0, 0.0)
+    assert extract.last_outside(time, gain, 15.0, 0.0) == pytest.approx(150e-9, abs=0.2e-9)
+
+
+def test_record_that_ends_outside_the_band_fails():
+    time = np.linspace(0, 400e-9, 4001)
+    with pytest.raises(extract.ExtractionError):
+        extract.last_outside(time, 15 + np.where(time < 390e-9, 0.0, -2.0), 15.0, 0.0)
+    with pytest.raises(extract.ExtractionError):
+        extract.last_outside(time, np.full(time.size, 15.0), 15.0, 0.0)
+
+
+def test_wake_response_follows_its_equations():
+    moments = np.array([50e-9, 130e-9, 200e-9, 210e-9])
+    level = extract.wake_response(moments, 100e-9, 200e-9, 30e-9, 0.1, 5e-9, 40e-9)
+    left = np.exp(-100 / 30)
+    assert level[0] == 0.0
+    assert level[1] == pytest.approx(1 - np.exp(-1))
+    assert level[2] == pytest.approx(1 - left - 0.1)
+    assert level[3] == pytest.approx(1 - left * np.exp(-10 / 40) - 0.1 * np.exp(-2))
+
+
+def synthetic_wake(tau, step, tau_step, tau_filter):
+    time = np.arange(0, 420e-9, 0.4e-9)
+    level = extract.wake_response(time, 130e-9, 317e-9, tau, step, tau_step, tau_filter)
+    return time, 16 + 20 * np.log10(np.clip(level, 1e-4, None))
+
+
+@pytest.mark.parametrize("step", [0.11, -0.05])
+def test_wake_fit_recovers_a_known_step(step):
+    time, gain = synthetic_wake(35e-9, step, 12e-9, 50e-9)
+    fitted = extract.fit_wake(time, gain, 16.0, 130e-9, 317e-9, 400e-9)
+    assert fitted["tau"] == pytest.approx(35e-9, rel=0.01)
+    assert fitted["step"] == pytest.approx(step, rel=0.03)
+    assert fitted["tau_step"] == pytest.approx(12e-9, rel=0.05)
+
+
+def test_wake_fit_of_a_slow_envelope_uses_the_deficit_at_the_opening():
+    time, gain = synthetic_wake(120e-9, 0.0, 12e-9, 60e-9)
+    fitted = extract.fit_wake(time, gain, 16.0, 130e-9, 317e-9, 400e-9)
+    assert fitted["tau"] == pytest.approx(120e-9, rel=0.02)
+    assert fitted["tau_filter"] == pytest.approx(60e-9, rel=0.05)
+
+
+def test_wake_fit_of_a_flat_envelope_fails():
+    time = np.arange(0, 420e-9, 0.4e-9)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_wake(time, np.full(time.size, 16.0), 16.0, 130e-9, 317e-9, 400e-9)
 
 
 def test_rapp_fit_recovers_its_curve():
@@ -154,18 +239,31 @@ def test_halves_joined_through_a_shared_ground_lead():
     assert extract.joined_s21_db(front, back, leads) == pytest.approx(expected, abs=1e-6)
 
 
+def sparameter_header(names):
+    return ["frequency"] + [f"{part}({name})" for name in names for part in ("real", "imag")]
+
+
 def test_sparameters_by_column_name(tmp_path):
     names = [f"S_{row}_{column}" for row in (1, 2) for column in (1, 2)]
-    header = ["frequency"] + [name for name in names for _ in (0, 1)]
-    write_table(tmp_path / "s.txt", header, [[2.44e9, 0.1, 0.0, 0.0, 0.0, 2.0, 0.5, 0.1, 0.0]])
+    rows = [[2.43e9, 0.1, 0.0, 0.0, 0.0, 2.0, 0.5, 0.1, 0.0], [2.44e9, 0.1, 0.0, 0.0, 0.0, 3.0, -0.5, 0.1, 0.0]]
+    write_table(tmp_path / "s.txt", sparameter_header(names), rows)
     network = extract.read_sparameters(tmp_path / "s.txt", 2, "half")
     assert network.s[0, 1, 0] == pytest.approx(2.0 + 0.5j)
+    assert network.s[1, 1, 0] == pytest.approx(3.0 - 0.5j)
+    assert network.s[1, 0, 1] == pytest.approx(0.0)
 
 
-def test_sparameters_in_another_order_fail(tmp_path):
-    names = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
-    header = ["frequency"] + [name for name in names for _ in (0, 1)]
-    write_table(tmp_path / "s.txt", header, [[2.44e9, 0.1, 0.0, 2.0, 0.5, 0.0, 0.0, 0.1, 0.0]])
+def test_sparameters_with_a_missing_element_fail(tmp_path):
+    names = ["S_1_1", "S_2_1", "S_2_2"]
+    write_table(tmp_path / "s.txt", sparameter_header(names), [[2.43e9] + [0.1] * 6, [2.44e9] + [0.1] * 6])
+    with pytest.raises(extract.ExtractionError):
+        extract.read_sparameters(tmp_path / "s.txt", 2, "half")
+
+
+def test_garbled_sparameters_fail(tmp_path):
+    names = [f"S_{row}_{column}" for row in (1, 2) for column in (1, 2)]
+    (tmp_path / "s.txt").write_text(" ".join(sparameter_header(names)) + "\n2.43e9 0.1 0 0 0 2 0.5 0.1 0\n"
+                                    "2.44e9 0.1 0 0 0 2 x 0.1 0\n")
     with pytest.raises(extract.ExtractionError):
         extract.read_sparameters(tmp_path / "s.txt", 2, "half")
 
@@ -175,3 +273,21 @@ def test_leads_of_the_bench():
     leads = extract.read_leads(ROOT / "benches" / "leads.inc")
     assert leads["supply"] == pytest.approx((0.5, 1e-9))
     assert leads["ground"] == pytest.approx((0.05, 0.1e-9))
+
+
+def test_settled_steps_from_their_exponential_approach():
+    time = np.arange(0, 300e-9, 0.41e-9)
+    starts = np.arange(0, 300e-9, 60e-9)
+    settled = np.array([17.0, 17.1, 17.3, 16.6, 15.2])
+    change = np.array([0.05, 0.3, 0.4, -0.2, 0.3])
+    index = np.minimum((time // 60e-9).astype(int), 4)
+    gain = settled[index] - change[index] * np.exp(-(time - starts[index]) / 35e-9)
+    fitted, tau = extract.settled_steps(time, gain, starts, 60e-9, 12e-9)
+    assert fitted == pytest.approx(settled, abs=0.002)
+    assert tau == pytest.approx(35e-9, rel=0.01)
+
+
+def test_settled_steps_need_points_in_each_step():
+    time = np.arange(0, 100e-9, 0.41e-9)
+    with pytest.raises(extract.ExtractionError):
+        extract.settled_steps(time, np.full(time.size, 17.0), [0.0, 60e-9, 120e-9], 60e-9, 12e-9)
