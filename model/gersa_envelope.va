@@ -7,7 +7,7 @@ module gersa_envelope(in, fast_charge, stage_enable, power_down, out, vdd, vss);
     output out;
     inout vdd, vss;
     electrical in, fast_charge, stage_enable, power_down, out, vdd, vss;
-    electrical bias;
+    electrical bias, opened;
 
     // Small signal and compression
     parameter real gain_db = 15.0;
@@ -19,6 +19,10 @@ module gersa_envelope(in, fast_charge, stage_enable, power_down, out, vdd, vss);
     parameter real tau_filter = 100e-9 from (0:inf);
     parameter real tau_down = 5e-9 from (0:inf);
 
+    // Bias step when fast_charge opens, as a fraction of the settled bias
+    parameter real step = 0.0;
+    parameter real tau_step = 10e-9 from (0:inf);
+
     // Supply currents
     parameter real i_stages = 7e-3 from [0:inf);
     parameter real i_idle = 0.5e-3 from [0:inf);
@@ -28,7 +32,7 @@ module gersa_envelope(in, fast_charge, stage_enable, power_down, out, vdd, vss);
     parameter real threshold = 0.9;
     parameter real edge_width = 0.02 from (0:inf);
 
-    real charge, enable, down, target, settling, gain, drive, amplitude;
+    real charge, enable, down, target, settling, kick, level, gain, drive, amplitude;
 
     analog begin
         // Read the sequencer's outputs as smooth levels
@@ -42,10 +46,18 @@ module gersa_envelope(in, fast_charge, stage_enable, power_down, out, vdd, vss);
         I(bias) <+ V(bias) - target;
         I(bias) <+ settling * ddt(V(bias));
 
-        // Scale the gain with the settled bias and compress on a Rapp curve.
+        // Lag the opening of fast_charge, so that the step starts in full
+        // when the gate opens and decays with tau_step. The step is scaled
+        // by the target, so it vanishes in power-down.
+        I(opened) <+ V(opened) - (1.0 - charge);
+        I(opened) <+ tau_step * ddt(V(opened));
+        kick = step * target * ((1.0 - charge) - V(opened));
+        level = V(bias) - kick;
+
+        // Scale the gain with the bias level and compress on a Rapp curve.
         // The square keeps the power real when the bias undershoots zero,
         // and the floor keeps its derivative finite when the drive is zero.
-        gain = pow(10.0, gain_db / 20.0) * V(bias);
+        gain = pow(10.0, gain_db / 20.0) * level;
         drive = gain * V(in, vss);
         amplitude = drive / pow(1.0 + pow(drive * drive / (vsat * vsat) + 1e-30, smoothness), 0.5 / smoothness);
         V(out, vss) <+ amplitude;

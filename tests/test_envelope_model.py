@@ -13,7 +13,7 @@ CARD = ("gain_db=20 vsat=0.6 smoothness=2 tau=30n tau_filter=90n tau_down=4n "
         "i_stages=6m i_idle=0.4m i_down=0.3u threshold=0.9")
 
 
-def run_model(tmp_path, sources, analysis, outputs):
+def run_model(tmp_path, sources, analysis, outputs, card=CARD):
     """Run the compiled model in a plain ngspice deck and read what it wrote."""
     assert OSDI.is_file(), f"{OSDI} is not built (make model)"
     deck = tmp_path / "probe.sp"
@@ -22,7 +22,7 @@ def run_model(tmp_path, sources, analysis, outputs):
         "vsupply vdd 0 1.8",
         *sources,
         "nenvelope in fast_charge stage_enable power_down out vdd 0 envelope",
-        f".model envelope gersa_envelope {CARD}",
+        f".model envelope gersa_envelope {card}",
         ".control",
         f"pre_osdi {OSDI}",
         "set wr_singlescale",
@@ -92,3 +92,32 @@ def test_power_down_discharges_fast(tmp_path):
                "vpower_down power_down 0 pwl(0 0 100n 0 100.01n 1.8)"]
     data = run_model(tmp_path, sources, "tran 0.1n 200n 0 0.1n", ["v(nenvelope#bias)"])
     assert np.interp(104e-9, data["scale"], data["v(nenvelope#bias)"]) == pytest.approx(math.exp(-1), abs=0.02)
+
+
+WAKE = ["vin in 0 1m", "vfast_charge fast_charge 0 pwl(0 1.8 200n 1.8 200.01n 0)",
+        "vstage_enable stage_enable 0 pwl(0 0 100n 0 100.01n 1.8)", "vpower_down power_down 0 0"]
+
+
+@pytest.mark.parametrize("step", [0.2, -0.1])
+def test_fast_charge_step_and_its_recovery(tmp_path, step):
+    card = CARD + f" step={step} tau_step=8n"
+    data = run_model(tmp_path, WAKE, "tran 0.1n 400n 0 0.1n", ["v(nenvelope#bias)"], card=card)
+    time, bias, output = data["scale"], data["v(nenvelope#bias)"], data["v(out)"]
+
+    # the gain follows the bias until fast_charge opens, then steps by the fraction given
+    for moment, decay in ((190e-9, 0.0), (201e-9, math.exp(-1 / 8)), (216e-9, math.exp(-16 / 8))):
+        level = np.interp(moment, time, bias) - step * decay
+        assert np.interp(moment, time, output) / 1e-3 == pytest.approx(10.0 * level, rel=0.01)
+
+    # the supply current follows the bias alone
+    current = np.interp(201e-9, time, data["i_supply"])
+    assert current == pytest.approx(0.4e-3 + 6e-3 * np.interp(201e-9, time, bias), rel=0.01)
+
+
+def test_no_step_is_left_in_power_down(tmp_path):
+    card = CARD + " step=0.2 tau_step=50n"
+    sources = ["vin in 0 1m", "vfast_charge fast_charge 0 pwl(0 1.8 200n 1.8 200.01n 0 300n 0 300.01n 1.8)",
+               "vstage_enable stage_enable 0 pwl(0 0 100n 0 100.01n 1.8 300n 1.8 300.01n 0)",
+               "vpower_down power_down 0 pwl(0 0 300n 0 300.01n 1.8)"]
+    data = run_model(tmp_path, sources, "tran 0.1n 400n 0 0.1n", [], card=card)
+    assert np.interp(360e-9, data["scale"], data["v(out)"]) == pytest.approx(0.0, abs=1e-6)
