@@ -69,6 +69,10 @@ def match_names(rows, abouts):
 
 SOURCES = {
     "model.gain_error_db": "model against transistors, extracted blocks",
+    "model.ready_error_db": "model against transistors, extracted blocks",
+    "model.wake_error_ns": "model against transistors, extracted blocks",
+    "model.ready_agreement_db": "model against transistors, extracted blocks",
+    "model.compression_error_db": "model against transistors, extracted blocks",
     "model": "model, fitted to extracted blocks",
     "seq_bench": "RTL, with the model",
     "seq_flow": "routed layout of the sequencer",

@@ -70,25 +70,31 @@ takes the input amplitude and the sequencer's fast_charge, stage_enable
 and power_down, and gives the output amplitude and the supply current:
 
 - the gain is the small-signal S21 of the two stages, scaled by the
-  settled fraction of the bias;
+  bias level;
 - the output compresses on a Rapp curve with a saturated amplitude and a
   smoothness;
 - the bias settles through one first-order constant after stage_enable
   while fast_charge is closed, another once it opens, and a third in
   power-down;
+- when fast_charge opens, the bias level steps down by a fraction and
+  recovers through a constant of its own;
 - the supply current is the bias and mirror current, plus the stage
   current times the settled fraction, or the power-down current.
 
-The model bench (`model`, model/model_bench.py) fits these at each corner
-from runs of the extracted blocks in the same command: each half of
-gersa_rf, cut at the driver gate, as a four-port with its chip ground and
-supply as ports, joined with one ground lead and one supply lead; a
-stepped-amplitude transient of the driver half for the Rapp curve; and a
-wake-up of two cores with and without fast_charge for the constants and
-currents. It then runs the model and prints gain_error_db against
-gersa_rf's own S21, op1db_dbm, wake_energy_nj and ready_error_db, the
-model's gain error at the ready edge. `make bursts` runs 10 ms burst trains
-on the model fitted at tt and writes doc/bursts_table.rst.
+The model bench (`model`, model/model_bench.py) fits and judges these at
+each corner from short runs of the extracted blocks in the same command.
+The gain comes from each half of gersa_rf, cut at the driver gate, as a
+four-port with its chip ground and supply as ports, joined with one ground
+lead and one supply lead. The Rapp curve comes from amplitude steps of the
+whole core held enabled, and the settling constants, the fast_charge step
+and the currents from a wake-up of the whole core by the sequencer's
+outputs for a release 1 ns after a rising clock edge. The model is then
+judged on a wake-up that it was not fitted to, from a release 2 ns before
+a rising edge, and on the step near -3 dBm output that the Rapp fit leaves
+out. model/sequence.py gives every edge time from the counts in
+rtl/gersa_seq.sv. The design note "Model judged on the transistors" lists
+the figures. `make bursts` runs 10 ms burst trains on the model fitted at
+tt and writes doc/bursts_table.rst.
 
 ## Sequencer
 
