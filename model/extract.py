@@ -245,12 +245,20 @@ def fit_wake(time, gain_db, settled_db, stage_enable, fast_charge_open, stop):
     def deficit(moment, step, tau_step, tau_filter):
         return 1 - wake_response(moment, stage_enable, fast_charge_open, tau, step, tau_step, tau_filter)
 
-    try:
-        values, _ = curve_fit(deficit, time[after], 1 - ratio[after], p0=(0.02, 10e-9, 40e-9),
-                              bounds=([-0.5, 0.2e-9, 0.5e-9], [0.9, 1e-6, 1e-6]), x_scale=(0.01, 1e-8, 1e-8))
-    except (RuntimeError, ValueError) as error:
-        raise ExtractionError(f"fast_charge step fit failed: {error}") from error
-    step, tau_step, tau_filter = (float(value) for value in values)
+    # Start from a few recovery constants and keep the closest fit
+    best = None
+    for guess in (3e-9, 10e-9, 30e-9):
+        try:
+            values, _ = curve_fit(deficit, time[after], 1 - ratio[after], p0=(0.02, guess, 40e-9),
+                                  bounds=([-0.5, 1e-9, 1e-9], [0.9, 1e-6, 1e-6]), x_scale=(0.01, 1e-8, 1e-8))
+        except (RuntimeError, ValueError):
+            continue
+        cost = float(np.sum((deficit(time[after], *values) - (1 - ratio[after])) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, values)
+    if best is None:
+        raise ExtractionError("the fast_charge step fit failed from every start")
+    step, tau_step, tau_filter = (float(value) for value in best[1])
     return {"tau": tau, "step": step, "tau_step": tau_step, "tau_filter": tau_filter}
 
 
