@@ -8,6 +8,15 @@ import numpy as np
 
 from envelope import MeasureError, column, read_table
 
+# Figure names of each stage's error
+STAGES = {"stage1": "error1_pct", "stage2": "error2_pct"}
+
+# error_pct is the same stage's error in every sample, so that its 3 sigma is taken
+# over one stage. The input stage has the wider spread over the ten samples at tt on
+# the extracted core, one sigma 9.7 % against 6.2 % for the driver (signoff sim
+# signoff/gersa.toml mirror --corner tt).
+REPORTED_STAGE = "stage1"
+
 
 def average(table, name, start):
     time = column(table, "time")
@@ -18,6 +27,7 @@ def average(table, name, start):
 
 
 def mirror_errors(table, ratios, start):
+    """Reference current and each stage's signed error in percent of its designed ratio."""
     reference = average(table, "i_ref", start)
     if reference <= 0:
         raise MeasureError(f"reference current is {reference:.3g} A, not positive")
@@ -25,8 +35,7 @@ def mirror_errors(table, ratios, start):
     for stage, ratio in ratios.items():
         current = average(table, f"i_{stage}", start)
         errors[stage] = (current / (ratio * reference) - 1) * 100
-    worst = max(errors, key=lambda stage: abs(errors[stage]))
-    return reference, errors, errors[worst]
+    return reference, errors
 
 
 def main(argv=None):
@@ -38,15 +47,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         print(f"mirror: reading {args.table}")
-        reference, errors, worst = mirror_errors(read_table(args.table),
-                                                 {"stage1": args.ratio1, "stage2": args.ratio2}, args.start)
+        reference, errors = mirror_errors(read_table(args.table),
+                                          {"stage1": args.ratio1, "stage2": args.ratio2}, args.start)
     except MeasureError as error:
         print(f"mirror: {error}", file=sys.stderr)
         return 1
     print(f"iref_ua = {reference * 1e6:.6g}")
-    for stage, value in errors.items():
-        print(f"{stage}_error_pct = {value:.6g}")
-    print(f"error_pct = {worst:.6g}")
+    for stage, name in STAGES.items():
+        print(f"{name} = {errors[stage]:.6g}")
+    print(f"error_pct = {errors[REPORTED_STAGE]:.6g}")
     return 0
 
 
