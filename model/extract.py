@@ -85,14 +85,48 @@ def read_sparameters(path, ports, name):
 
 
 def read_leads(path):
-    """Series resistance and inductance of the supply and ground leads."""
-    values = {}
-    for line in open(path):
+    """Series resistance and inductance of the supply and ground leads. A value written
+    as {name} is taken from the file's own .param lines."""
+    scales = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+
+    def number(text):
+        for suffix, scale in scales.items():
+            if text.endswith(suffix):
+                return float(text[: -len(suffix)]) * scale
+        return float(text)
+
+    parameters = {}
+    elements = {}
+    try:
+        lines = open(path).read().lower().splitlines()
+    except OSError as error:
+        raise ExtractionError(f"cannot read {path}: {error}") from error
+
+    # Collect the parameters and the four lead elements
+    for line in lines:
         fields = line.split()
-        if len(fields) == 4 and fields[0].lower() in ("lsupply", "rsupply", "lground", "rground"):
-            values[fields[0].lower()] = float(fields[3].lower().replace("n", "e-9"))
-    if len(values) != 4:
+        if fields and fields[0] == ".param":
+            tokens = " ".join(fields[1:]).replace("=", " = ").split()
+            if len(tokens) % 3 or any(tokens[index + 1] != "=" for index in range(0, len(tokens), 3)):
+                raise ExtractionError(f"{path}: unreadable line '{line}'")
+            for index in range(0, len(tokens), 3):
+                parameters[tokens[index]] = tokens[index + 2]
+        elif len(fields) == 4 and fields[0] in ("lsupply", "rsupply", "lground", "rground"):
+            elements[fields[0]] = fields[3]
+    if len(elements) != 4:
         raise ExtractionError(f"{path}: expected lsupply, rsupply, lground and rground")
+
+    # Resolve each value, through a parameter where it is one
+    values = {}
+    for name, text in elements.items():
+        if text.startswith("{") and text.endswith("}"):
+            if text[1:-1] not in parameters:
+                raise ExtractionError(f"{path}: {name} uses {text[1:-1]}, which no .param sets")
+            text = parameters[text[1:-1]]
+        try:
+            values[name] = number(text)
+        except ValueError as error:
+            raise ExtractionError(f"{path}: {name} has the value '{text}', not a number") from error
     return {"supply": (values["rsupply"], values["lsupply"]), "ground": (values["rground"], values["lground"])}
 
 

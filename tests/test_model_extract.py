@@ -175,3 +175,37 @@ def test_leads_of_the_bench():
     leads = extract.read_leads(ROOT / "benches" / "leads.inc")
     assert leads["supply"] == pytest.approx((0.5, 1e-9))
     assert leads["ground"] == pytest.approx((0.05, 0.1e-9))
+
+
+def leads_file(path, parameters, ground):
+    path.write_text(
+        f"* leads\n{parameters}\nvsupply supply 0 {{vdd}}\nlsupply supply supply_lead 1n\n"
+        f"rsupply supply_lead vdd 0.5\nlground vss ground_lead {ground}\nrground ground_lead 0 50m\n"
+    )
+    return path
+
+
+@pytest.mark.parametrize("parameters, ground, henries", [
+    (".param ground_inductance = 0.35n", "{ground_inductance}", 0.35e-9),
+    (".param other=2p ground_inductance=400p", "{ground_inductance}", 0.4e-9),
+    ("", "250p", 0.25e-9),
+])
+def test_leads_read_the_ground_parameter(tmp_path, parameters, ground, henries):
+    leads = extract.read_leads(leads_file(tmp_path / "leads.inc", parameters, ground))
+    assert leads["ground"] == pytest.approx((0.05, henries))
+    assert leads["supply"] == pytest.approx((0.5, 1e-9))
+
+
+@pytest.mark.parametrize("parameters, ground", [
+    ("", "{ground_inductance}"),
+    (".param ground_inductance = 0.1x", "{ground_inductance}"),
+    (".param ground_inductance 0.1n", "{ground_inductance}"),
+])
+def test_leads_unset_or_garbled_parameter_fails(tmp_path, parameters, ground):
+    with pytest.raises(extract.ExtractionError):
+        extract.read_leads(leads_file(tmp_path / "leads.inc", parameters, ground))
+
+
+def test_leads_missing_file_fails(tmp_path):
+    with pytest.raises(extract.ExtractionError):
+        extract.read_leads(tmp_path / "none.inc")
