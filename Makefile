@@ -16,8 +16,10 @@ CROSSINGS := crossings/gersa_crossings.toml
 CROSSING_CORNERS := ss_cold_nominal ff_hot_low_supply ss_hot_low_passives ss_cold_low_passives \
 	ff_hot_high_passives ff_cold_high_passives sf fs
 XSCHEM_HOME := $(CURDIR)/build/home
+GROUND_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+GROUND_INDUCTANCES := 0,0.1n,0.2n,0.3n,0.4n,0.5n
 
-.PHONY: all netlists sequencer layout model bursts plots test seq-bench sim-tt signoff check crossings mismatch clean
+.PHONY: all netlists sequencer layout model bursts plots test seq-bench sim-tt signoff check crossings mismatch ground-sweep clean
 
 DRAWN := gersa_bias gersa_mirror gersa_lna gersa_drv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
@@ -140,6 +142,20 @@ mismatch: all
 	    | tee build/mismatch/sparams.log
 	signoff sim $(CONFIG) mirror --corner tt --samples 30 --out build/mismatch/mirror 2>&1 \
 	    | tee build/mismatch/mirror.log
+
+# Sweep the ground lead on sparams at every corner, outside CI.
+# Rows are missed at the larger inductances, so the table script, not the exit
+# status of signoff sim, insists on every figure of every run.
+ground-sweep: all
+	@mkdir -p build/ground_sweep
+	@for corner in $(GROUND_CORNERS); do \
+	    echo "== sparams at $$corner"; \
+	    signoff sim -j 1 $(CONFIG) sparams --corner $$corner --samples 0 \
+	        --at ground_inductance=$(GROUND_INDUCTANCES) --out build/ground_sweep/$$corner 2>&1 \
+	        | tee build/ground_sweep/$$corner.log; \
+	done
+	$(PYTHON) scripts/ground_lead_table.py build/ground_sweep $(GROUND_CORNERS) --output doc/ground_lead_table.rst \
+	    --label "extracted layout, make ground-sweep at $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unversioned tree')$$(git diff --quiet HEAD 2>/dev/null || echo ' with changes')"
 
 clean:
 	rm -rf build
