@@ -36,11 +36,20 @@ def test_k_below_one_at_one_corner_bounds_it(order):
 
 @pytest.mark.parametrize("order", [("tt", "ff_cold"), ("ff_cold", "tt")])
 def test_s21_off_by_more_than_a_db_bounds_it(order):
-    # 1.1 dB above the 0.1 nH figure at 0.2 nH, then 1.1 dB below it at 0 nH
+    # 1.1 dB above the 0.1 nH figure at 0.2 nH, then 1.1 dB below it at 0.3 nH
     sweeps = {order[0]: sweep(), order[1]: sweep(s21=(17.5, 18.0, 19.1, 19.5))}
     assert table.largest_inductance(sweeps) == pytest.approx(0.1e-9)
-    sweeps[order[1]] = sweep(s21=(16.9, 18.0, 18.5, 18.9))
-    assert table.largest_inductance(sweeps) is None
+    sweeps[order[1]] = sweep(s21=(17.5, 18.0, 18.5, 16.9))
+    assert table.largest_inductance(sweeps) == pytest.approx(0.2e-9)
+
+
+def test_a_shorter_lead_does_not_bound_it():
+    assert table.largest_inductance({"tt": sweep(k=(0.9, 3.0, 2.0, 1.5), s21=(16.0, 18.0, 18.5, 18.9))}) \
+        == pytest.approx(0.3e-9)
+
+
+def test_a_failing_reference_gives_none():
+    assert table.largest_inductance({"tt": sweep(), "ss_hot": sweep(k=(3.0, 0.95, 2.0, 1.5))}) is None
 
 
 def test_a_failure_below_bounds_a_pass_above():
