@@ -48,6 +48,10 @@ Every bench feeds the macro through a supply lead of 1 nH and 0.5 ohm and a
 ground lead of 0.1 nH and 0.05 ohm, which is the supply impedance the macro is
 designed for. In the chain bench the enabled reference copy has leads of
 its own, so that the woken copy cannot pull its supply.
+The ground inductance is the parameter ground_inductance of
+benches/leads.inc. `make ground-sweep` runs sparams with it from 0 to
+0.5 nH at every corner and writes doc/ground_lead_table.rst (design note
+"Ground lead inductance").
 
 Each drawn block is a Magic script that places the kit's device generators
 (`make layout` writes build/layout/CELL.gds). The block's own configuration,
