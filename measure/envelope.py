@@ -12,7 +12,7 @@ TARGET_OUTPUT_V = 0.224
 WINDOW_CYCLES = 4
 SAMPLES_PER_CYCLE = 32
 BAND_DB = 1.0
-SETTLED_DB = 0.2
+SETTLED_DB = 0.05
 SETTLED_WINDOW_S = 100e-9
 
 
@@ -129,9 +129,13 @@ def stress(table, until):
     return {name: float(np.max(values[before])) for name, values in table.items() if name != "time"}
 
 
-def wake(table, source="v_source", woken="v_out", reference="v_reference", power_down="v_power_down",
-         ready="v_ready", supply="v_supply", release_after=0.0):
-    """Figures of the first release of power_down after a time, up to the next power-down."""
+def wake(table, source="v_source", woken="v_out", power_down="v_power_down", ready="v_ready",
+         supply="v_supply", release_after=0.0, rewake=False):
+    """Figures of the first release of power_down after a time, up to the next power-down.
+
+    The settled reference is the woken copy's own gain over the last 100 ns of the window,
+    which must stay within 0.05 dB.
+    """
     time = column(table, "time")
     half = float(np.median(column(table, supply))) / 2
     control = column(table, power_down)
@@ -140,43 +144,50 @@ def wake(table, source="v_source", woken="v_out", reference="v_reference", power
         end = crossing(time, control, half, rising=True, after=release)
     except MeasureError:
         end = time[-1]
-    ready_at = crossing(time, column(table, ready), half, rising=True, after=release)
+    ready_level = column(table, ready)
+    if rewake:
+        try:
+            crossing(time[time < release], ready_level[time < release], half, rising=True)
+        except MeasureError as error:
+            raise MeasureError("no earlier wake reached ready before the measured release") from error
+    ready_at = crossing(time, ready_level, half, rising=True, after=release)
     if ready_at >= end:
         raise MeasureError(f"ready does not rise before power-down returns at {end:.4g} s")
 
     centres, source_amplitude = envelope(time, column(table, source))
     _, woken_amplitude = envelope(time, column(table, woken))
-    _, reference_amplitude = envelope(time, column(table, reference))
 
     # judge only the windows between the release and the next power-down
     window = WINDOW_CYCLES / CARRIER_HZ
     kept = (centres > release) & (centres + window / 2 <= end)
-    centres, source_amplitude = centres[kept], source_amplitude[kept]
-    woken_amplitude, reference_amplitude = woken_amplitude[kept], reference_amplitude[kept]
+    centres, source_amplitude, woken_amplitude = centres[kept], source_amplitude[kept], woken_amplitude[kept]
     if centres.size == 0:
         raise MeasureError("no envelope window follows the release")
-    if np.any(source_amplitude <= 1e-9) or np.any(reference_amplitude <= 1e-9):
-        raise MeasureError("the source or the reference has no carrier after the release")
+    if np.any(source_amplitude <= 1e-9):
+        raise MeasureError("the source has no carrier after the release")
+    gain = gain_db(woken_amplitude, source_amplitude)
 
-    with np.errstate(divide="ignore"):
-        difference = 20 * np.log10(woken_amplitude / reference_amplitude)
+    # settled reference from the flat tail
     last_centre = centres[-1]
     last = centres >= last_centre - SETTLED_WINDOW_S
     if centres[0] > last_centre - SETTLED_WINDOW_S or last.sum() < 3:
         raise MeasureError("the record is shorter than the settled window")
-    spread = float(np.max(np.abs(difference[last])))
+    if not np.all(np.isfinite(gain[last])):
+        raise MeasureError("the woken copy has no carrier over the last 100 ns")
+    spread = float(np.max(gain[last]) - np.min(gain[last]))
     if spread > SETTLED_DB:
-        raise MeasureError(f"woken and reference copies differ by {spread:.3f} dB over the last 100 ns")
+        raise MeasureError(f"the woken gain still moves by {spread:.3f} dB over the last 100 ns")
+    settled = float(np.median(gain[last]))
 
+    difference = gain - settled
     outside = np.flatnonzero(~(np.abs(difference) <= BAND_DB))
     if outside.size == 0:
         raise MeasureError("the envelope is never outside the band after the release")
     last_outside = centres[outside[-1]] + window / 2
 
     ready_difference = float(np.interp(ready_at, centres, difference))
-    gain = gain_db(woken_amplitude[last], source_amplitude[last])
     return {
-        "gain_db": float(np.median(gain)),
+        "gain_db": settled,
         "wake_ns": (last_outside - release) * 1e9,
         "ready_ns": (ready_at - release) * 1e9,
         "ready_error_db": abs(ready_difference),
@@ -186,11 +197,11 @@ def wake(table, source="v_source", woken="v_out", reference="v_reference", power
 WORST = {"gain_db": min, "wake_ns": max, "ready_ns": max, "ready_error_db": max}
 
 
-def chain(table, release_after=(0.0,)):
+def chain(table, release_after=(0.0,), rewake=False):
     """The worse of each figure over several releases, with each release's own figures."""
     if not release_after:
         raise MeasureError("no release to measure")
-    releases = [wake(table, release_after=after) for after in release_after]
+    releases = [wake(table, release_after=after, rewake=rewake) for after in release_after]
     result = {name: pick(figures[name] for figures in releases) for name, pick in WORST.items()}
     if len(releases) > 1:
         for number, figures in enumerate(releases, start=1):
@@ -206,6 +217,8 @@ def main(argv=None):
     parser.add_argument("--release-after", type=float, action="append",
                         help="chain: measure the first release of power_down after this time, in s; "
                              "give it once for each release")
+    parser.add_argument("--rewake", action="store_true",
+                        help="chain: an earlier wake must reach ready before each measured release")
     parser.add_argument("--stress", help="compression: wrdata file of device voltages, whose maxima up to "
                                          "the target output are printed in V")
     args = parser.parse_args(argv)
@@ -222,7 +235,7 @@ def main(argv=None):
                 for name, value in stress(read_table(args.stress), until).items():
                     result[f"{name}_max_v"] = value
         else:
-            result = chain(table, release_after=args.release_after or [0.0])
+            result = chain(table, release_after=args.release_after or [0.0], rewake=args.rewake)
     except MeasureError as error:
         print(f"envelope: {error}", file=sys.stderr)
         return 1

@@ -69,21 +69,29 @@ def test_compression_fails_below_target():
         envelope.compression(case)
 
 
-def chain_case(wake, release_ns=100.0, ready_ns=312.0, end_ns=900.0, final_error_db=0.0, tau_ns=40.0):
+def chain_case(wake, release_ns=100.0, ready_ns=312.0, end_ns=900.0, tau_ns=40.0, settled=0.2):
     time = np.arange(0, end_ns * 1e-9, 10e-12)
     supply = np.full_like(time, 1.8)
     power_down = np.where(time < release_ns * 1e-9, 1.8, 0.0)
     ready = np.where(time < (release_ns + ready_ns) * 1e-9, 0.0, 1.8)
     source = 0.03
-    reference = 0.2
-    # The woken copy rises exponentially, and crosses the 1 dB band at wake_ns after the release.
+    # The woken copy rises exponentially, and enters the 1 dB band at wake_ns after the release.
     start = (release_ns + wake) * 1e-9 - tau_ns * 1e-9 * np.log(1 / (1 - 10 ** (-1 / 20)))
     rise = np.where(time > start, 1 - np.exp(-(time - start) / (tau_ns * 1e-9)), 0.0)
-    woken = reference * rise * 10 ** (final_error_db / 20)
     carrier = np.sin(2 * np.pi * F * time)
-    return {"time": time, "v_source": source * carrier, "v_out": woken * carrier,
-            "v_reference": reference * carrier, "v_power_down": power_down, "v_ready": ready,
-            "v_supply": supply}
+    return {"time": time, "v_source": source * carrier, "v_out": settled * rise * carrier,
+            "v_power_down": power_down, "v_ready": ready, "v_supply": supply}
+
+
+def rewake_case(wake, first_ready=True):
+    """A wake to ready at 100 ns, power-down from 500 to 600 ns, and the re-wake."""
+    case = chain_case(wake, release_ns=600.0, end_ns=1400.0)
+    time = case["time"]
+    first = (time > 100e-9) & (time < 500e-9)
+    case["v_power_down"] = np.where(first, 0.0, case["v_power_down"])
+    if first_ready:
+        case["v_ready"] = np.where((time > 450e-9) & (time < 500e-9), 1.8, case["v_ready"])
+    return case
 
 
 @pytest.mark.parametrize("wake", [150.0, 300.0])
@@ -91,7 +99,14 @@ def test_chain_wake_time(wake):
     result = envelope.chain(chain_case(wake))
     assert result["wake_ns"] == pytest.approx(wake, abs=2.0)
     assert result["ready_ns"] == pytest.approx(312.0, abs=0.5)
-    assert result["gain_db"] == pytest.approx(20 * np.log10(2 * 0.2 / 0.03), abs=0.05)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(2 * 0.2 / 0.03), abs=0.02)
+
+
+@pytest.mark.parametrize("settled", [0.1, 0.2])
+def test_chain_gain_is_the_settled_tail(settled):
+    result = envelope.chain(chain_case(200.0, settled=settled))
+    assert result["gain_db"] == pytest.approx(20 * np.log10(2 * settled / 0.03), abs=0.02)
+    assert result["wake_ns"] == pytest.approx(200.0, abs=2.0)
 
 
 def test_chain_ready_error_sign_and_size():
@@ -101,8 +116,45 @@ def test_chain_ready_error_sign_and_size():
     assert late["ready_error_db"] < 0.05
 
 
+def test_chain_still_moving_at_the_end_fails():
+    # with a 200 ns constant the gain still rises by about 0.2 dB over the last 100 ns
+    case = chain_case(wake=500.0, tau_ns=200.0)
+    with pytest.raises(envelope.MeasureError, match="still moves"):
+        envelope.chain(case)
+
+
+def test_chain_never_reaching_the_band_fails():
+    case = chain_case(wake=200.0)
+    case["v_out"] = 0.001 * np.sin(2 * np.pi * F * case["time"])
+    with pytest.raises(envelope.MeasureError, match="never outside the band"):
+        envelope.chain(case)
+
+
+def test_chain_dead_copy_fails():
+    case = chain_case(wake=200.0)
+    case["v_out"] = np.zeros_like(case["time"])
+    with pytest.raises(envelope.MeasureError, match="no carrier"):
+        envelope.chain(case)
+
+
+def test_chain_from_file(tmp_path):
+    path = table_file(tmp_path / "chain.txt", chain_case(200.0))
+    assert envelope.main(["chain", str(path)]) == 0
+
+
+def test_chain_rewake_measures_the_second_release():
+    result = envelope.chain(rewake_case(250.0), release_after=[550e-9], rewake=True)
+    assert result["wake_ns"] == pytest.approx(250.0, abs=2.0)
+    assert result["ready_ns"] == pytest.approx(312.0, abs=0.5)
+
+
+def test_chain_rewake_needs_an_earlier_ready():
+    with pytest.raises(envelope.MeasureError, match="no earlier wake"):
+        envelope.chain(rewake_case(250.0, first_ready=False), release_after=[550e-9], rewake=True)
+
+
 def test_chain_release_after_skips_first_release():
-    case = chain_case(wake=200.0, release_ns=500.0)
+    case = chain_case(wake=200.0, release_ns=500.0, end_ns=1100.0)
     case["v_power_down"] = np.where((case["time"] > 50e-9) & (case["time"] < 150e-9), 0.0, case["v_power_down"])
     result = envelope.chain(case, release_after=[300e-9])
     assert result["wake_ns"] == pytest.approx(200.0, abs=2.0)
@@ -157,11 +209,6 @@ def test_chain_command_line_takes_two_releases(tmp_path, capsys):
     assert "wake_ns = 3" in printed
 
 
-def test_chain_unsettled_reference_gives_no_value():
-    with pytest.raises(envelope.MeasureError, match="differ"):
-        envelope.chain(chain_case(wake=200.0, final_error_db=0.5))
-
-
 def test_read_table_round_trip(tmp_path):
     case = chain_case(wake=200.0)
     table = envelope.read_table(table_file(tmp_path / "c.txt", case))
@@ -189,17 +236,10 @@ def test_missing_vector_fails(tmp_path, capsys):
 def test_chain_tone_starting_before_the_release():
     case = chain_case(wake=200.0, release_ns=300.0)
     silent = case["time"] < 250e-9
-    for name in ("v_source", "v_out", "v_reference"):
+    for name in ("v_source", "v_out"):
         case[name] = np.where(silent, 0.0, case[name])
     result = envelope.chain(case)
     assert result["wake_ns"] == pytest.approx(200.0, abs=2.0)
-
-
-def test_chain_without_reference_carrier_fails():
-    case = chain_case(wake=200.0)
-    case["v_reference"] = np.zeros_like(case["time"])
-    with pytest.raises(envelope.MeasureError, match="no carrier"):
-        envelope.chain(case)
 
 
 def test_stress_stops_at_the_target():
