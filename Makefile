@@ -11,7 +11,7 @@ FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/gersa_seq/base
 CONFIG := signoff/gersa.toml
 RUNS := build/signoff/gersa
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml)))
-BENCHES := sparams tempco compression chain supply startup mirror
+BENCHES := sparams tempco compression chain chain_before supply startup mirror
 CROSSINGS := crossings/gersa_crossings.toml
 CROSSING_CORNERS := ss_cold_nominal ff_hot_low_supply ss_hot_low_passives ss_cold_low_passives \
 	ff_hot_high_passives ff_cold_high_passives sf fs

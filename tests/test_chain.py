@@ -1,0 +1,69 @@
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import chain  # noqa: E402
+import envelope  # noqa: E402
+
+F = envelope.CARRIER_HZ
+SOURCE = 0.03
+SETTLED = 0.2
+SETTLED_DB = 20 * np.log10(2 * SETTLED / SOURCE)
+
+
+def bench_case(release="after", level=SETTLED, tau_ns=40.0, wake_ns=250.0, first_ready=True):
+    """The bench's own timing: a wake at 32.75 ns, power-down from 428 ns and the re-wake."""
+    rewake = chain.RELEASES[release]
+    time = np.arange(0, 1109.375e-9, 10e-12)
+    awake = ((time > 32.75e-9) & (time < 428e-9)) | (time > rewake)
+    power_down = np.where(awake, 0.0, 1.8)
+    ready = np.where((time > rewake + 312e-9) | ((time > 345e-9) & (time < 428e-9)), 1.8, 0.0)
+    if not first_ready:
+        ready = np.where(time < rewake, 0.0, ready)
+
+    # The re-woken gain enters the 1 dB band at wake_ns after the release
+    start = rewake + wake_ns * 1e-9 - tau_ns * 1e-9 * np.log(1 / (1 - 10 ** (-1 / 20)))
+    rise = np.where(time > start, 1 - np.exp(-(time - start) / (tau_ns * 1e-9)), 0.0)
+    carrier = np.sin(2 * np.pi * F * time)
+    return {"time": time, "v_source": SOURCE * carrier, "v_out": level * rise * carrier,
+            "v_power_down": power_down, "v_ready": ready, "v_supply": np.full_like(time, 1.8)}
+
+
+@pytest.mark.parametrize("release", sorted(chain.RELEASES))
+def test_rewake_figures(release):
+    print(f"re-wake {release} the edge")
+    result = chain.figures(bench_case(release), SETTLED_DB)
+    assert result["wake_ns"] == pytest.approx(250.0, abs=2.0)
+    assert result["ready_ns"] == pytest.approx(312.0, abs=0.5)
+    assert result["gain_db"] == pytest.approx(SETTLED_DB, abs=0.02)
+    assert result["settled_gap_db"] < 0.02
+
+
+def test_wrong_settled_level_shows_in_the_gap():
+    # a bias that stops short: flat tail, 2 dB low against S21
+    result = chain.figures(bench_case(level=SETTLED * 10 ** (-2 / 20)), SETTLED_DB)
+    assert result["settled_gap_db"] == pytest.approx(2.0, abs=0.02)
+    assert result["settled_gap_db"] > 1.0
+
+
+def test_copy_still_moving_at_the_end_gives_no_figure():
+    with pytest.raises(envelope.MeasureError, match="still moves"):
+        chain.figures(bench_case(tau_ns=200.0, wake_ns=450.0), SETTLED_DB)
+
+
+def test_no_ready_before_the_rewake_gives_no_figure():
+    with pytest.raises(envelope.MeasureError, match="no earlier wake"):
+        chain.figures(bench_case(first_ready=False), SETTLED_DB)
+
+
+def test_rewake_is_the_measured_release():
+    # a first wake at a quarter of the level must not count
+    case = bench_case()
+    time = case["time"]
+    first = (time > 60e-9) & (time < 428e-9)
+    case["v_out"] = np.where(first, SETTLED / 4 * np.sin(2 * np.pi * F * time), case["v_out"])
+    assert chain.figures(case, SETTLED_DB)["wake_ns"] == pytest.approx(250.0, abs=2.0)
