@@ -21,7 +21,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 option klu
-tran 10p 2160n 0 10p
+
+* Stop once the output peak is 0.1 dB past the 0.224 V target, about 20 ns
+* later on the slow ramp, so that the window that reaches the target is in
+* the record. A corner that never gets there runs to the end and gives no
+* figure.
+stop when v(rf_out) > 0.2266
+tran 20p 2160n 0 20p
 let v_source = v(source_emf)
 let v_out = v(rf_out)
 wrdata envelope.txt v_source v_out
