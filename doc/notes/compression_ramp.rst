@@ -14,8 +14,7 @@ that bias is still moving.
 Fix: the envelope rises fast to about 10 dB below the target, then at
 0.046 dB/ns to 35 mV of EMF, and from there to 110 mV at 0.0052 dB/ns, so
 that the bias lags the envelope by about 0.3 dB of drive wherever a corner
-reaches -3 dBm. The slow part covers a gain of 12.2 to 22 dB. The step is
-10 ps.
+reaches -3 dBm. The slow part covers a gain of 12.2 to 22 dB.
 
 The runs below were made at ss_cold on 21 December 2026 on the schematic
 netlists, each with `signoff sim` of a configuration that points the
@@ -51,6 +50,90 @@ the figure by 0.04 dB.
 
 The slow part first ended at 75 mV of EMF, which left the target out of
 reach where the gain fell below 15.5 dB, so it now runs to 110 mV. The
-bench takes about four minutes at ss_cold. The slow part's lag
-still reads the settled expansion a few hundredths of a dB low, which the
-two slow rates above bound.
+slow part's lag still reads the settled expansion a few hundredths of a dB
+low, which the two slow rates above bound.
+
+Step and stop
+-------------
+
+The transient steps at 20 ps and stops once rf_out exceeds 0.2266 V, which
+is 0.1 dB above the 0.224 V target (`stop when` ahead of the `tran` card).
+At every corner the target lies on the slow part of the ramp, where 0.1 dB
+of output takes about 20 ns, so the window that first reaches the target
+and the stress maxima up to it are inside the record. A corner whose
+output never reaches the stop level runs to 2.16 us and gives no figure.
+The output peak can pass 0.2266 V a little before the fundamental reaches
+0.224 V if the harmonics add to it, and such a run also gives no figure
+rather than a wrong one.
+
+Before, the bench stepped at 10 ps to the end of the ramp at 2.16 us,
+about twice as far as the target at tt. On the extracted core
+each compression run of the `.ci/run` of commit 8a0d67e took about 27
+minutes.
+
+The runs below are `signoff sim signoff/gersa.toml compression --corner C
+-j 1` at commit 215a182 on the extracted core (the four drawn blocks
+extracted, gersa_decap schematic). The 10 ps run is the deck that the tt
+run wrote, with only its `tran` card changed to `tran 10p 2160n 0 10p`,
+run with `ngspice -b` in a folder of its own and measured with
+measure/envelope.py. Each ran while six to nine ngspice runs in all
+shared the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Stopped at
+     - Time points
+     - Small-signal gain
+     - Gain at -3 dBm out
+     - compression_db
+     - Wall time
+   * - tt
+     - 20 ps
+     - 1114.1 ns
+     - 55,712
+     - 18.091 dB
+     - 17.927 dB
+     - 0.1648
+     - 261 s
+   * - tt
+     - 10 ps
+     - 1115.3 ns
+     - 111,539
+     - 18.094 dB
+     - 17.928 dB
+     - 0.1652
+     - 524 s
+   * - ss_cold
+     - 20 ps
+     - 1159.2 ns
+     - 57,967
+     - 17.767 dB
+     - 17.730 dB
+     - 0.0373
+     - 336 s
+   * - ff_hot
+     - 20 ps
+     - 1584.6 ns
+     - 79,236
+     - 15.579 dB
+     - 15.414 dB
+     - 0.1658
+     - 386 s
+   * - ff_cold
+     - 20 ps
+     - 1638.7 ns
+     - 81,941
+     - 15.266 dB
+     - 15.062 dB
+     - 0.2040
+     - 423 s
+
+Halving the step moves compression_db by 0.0004 dB and both gains by less
+than 0.003 dB at tt, and doubles the run time, so the bench keeps 20 ps.
+The figures at tt and ff_cold agree with the 0.1663 and 0.2048 dB of the
+last sign-off run (commit 3891f75, 10 ps to the end of the ramp) within
+0.002 dB. The fast corners, with about 2.5 dB less gain, reach the target
+about 500 ns later on the ramp than tt and ss_cold.
