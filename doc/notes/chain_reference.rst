@@ -1,0 +1,384 @@
+Chain bench and its settled reference
+=====================================
+
+The chain and chain_before benches each simulate one macro (gersa, with the
+routed sequencer as kit transistors) on the bench leads, with a -25 dBm
+tone (35.57 mV of EMF behind 50 ohm) and the 32 MHz clock behind 100 ohm.
+The macro wakes from power-down to ready, sleeps for about 100 ns, and
+wakes again. Only the re-wake is measured, so that the charge left on the
+DC blocks, the bypasses and the start-up node after a short sleep is part
+of the measured case (GERSA plan review, section Review of the drawn
+core, case G1).
+
+The clock's rising edges are centred at 0.5 ns + k 31.25 ns, and every
+power_down edge takes 1 ns.
+
+=======================  ===================  ===================
+Event                    chain                chain_before
+=======================  ===================  ===================
+first release            32.75 ns             32.75 ns
+power-down again         428 ns               428 ns
+measured release         532.75 ns            529.75 ns
+phase of the release     1 ns after an edge   2 ns before an edge
+end of the transient     1109.375 ns          1109.375 ns
+=======================  ===================  ===================
+
+The release after an edge gives the latest ready and the longest wake, and
+the release before an edge gives the least settling at ready. The first
+wake reaches ready at about 407 ns, and the bench gives no value unless
+ready has risen before the measured release. The run ends on a clock
+breakpoint, because the step once collapsed at the last point of a run
+that ended between clock edges.
+
+The step is held at 20 ps throughout, because the carrier runs
+throughout, so the length of the run sets its cost (design note "Cost of a
+chain time point").
+
+Settled reference
+-----------------
+
+The settled gain is the woken macro's own gain (20 log10(2 Vout / Vsource)
+at the carrier) over the last 100 ns of the run. That gain must stay
+within 0.05 dB from its highest to its lowest window, or the bench gives
+no value. wake_ns is the last time after the release that the envelope
+leaves the 1 dB band around the settled gain, and ready_error_db is the
+gap between the gain at the ready edge and the settled gain.
+
+A wrong settled level, such as a bias that stops short of its value,
+would pass that flatness check. Each bench therefore also runs a
+three-point S-parameter analysis of gersa_rf held enabled on the same
+leads (model/whole.sp) and prints s21_db and settled_gap_db, the magnitude
+of the settled gain less S21. A project row holds that gap to 1 dB at
+every corner.
+
+The own tail was chosen over a separate reference run for two reasons.
+
+- Cost. With a reference copy in the same deck, a time point cost about
+  twice as much wall time as one of the single-macro deck (23.5 ms
+  against 12.0 to 14.0 ms in the runs below), and a separate run of
+  gersa_rf at 20 ps over the same length would add about half the cost
+  of the woken run (design note "Cost of a chain time point").
+- Accuracy. At a 20 ps step, Gear's rule reads a steady tone about
+  0.15 dB below S21. The woken envelope and its own tail share the step,
+  the integration method and the tone, so that error cancels in wake_ns
+  and ready_error_db. A separate run with another step history would not
+  cancel it.
+
+The gap to S21 is larger than that 0.15 dB, because the -25 dBm tone
+drives the output to about -7 dBm, where the gain is already below its
+small-signal value.
+
+What the tail contains
+----------------------
+
+In the tt run of chain below, the gain over the last 100 ns spans
+0.031 dB. Most of that is short bumps of up to 0.03 dB, each a few
+nanoseconds long, at the clock edges. Between the edges the gain drifts
+down by about 0.005 dB over the 100 ns. The dip when fast_charge opens
+(about 0.5 dB, 312 ns after the release) recovers before ready. The
+spread is 0.031 dB in chain_before at tt and 0.036 and 0.034 dB in chain
+and chain_before at ss_cold, so the 0.05 dB flatness check has about
+0.015 dB of room at these two corners.
+
+Runs
+----
+
+Each run is `signoff sim signoff/gersa.toml BENCH --corner C -j 1` at
+commit e862270 on the extracted core (gersa_bias, gersa_mirror, gersa_lna
+and gersa_drv extracted, gersa_decap and the routed gersa_seq schematic).
+Every run has 55,898 to 55,913 time points, about 1 % more than the
+20 ps grid because the step is cut at every clock breakpoint. The wall time is that of the whole
+`signoff sim` command, of which the S-parameter run takes about 3 s. Six
+to nine ngspice runs in all shared the eight cores throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - gain_db
+     - wake_ns
+     - ready_ns
+     - ready_error_db
+     - s21_db
+     - settled_gap_db
+     - Wall time
+   * - chain
+     - tt
+     - 17.562
+     - 204.5
+     - 374.6
+     - 0.046
+     - 18.140
+     - 0.577
+     - 672 s
+   * - chain_before
+     - tt
+     - 17.561
+     - 176.4
+     - 346.4
+     - 0.041
+     - 18.140
+     - 0.579
+     - 710 s
+   * - chain
+     - ss_cold
+     - 17.155
+     - 279.9
+     - 375.1
+     - 0.130
+     - 17.865
+     - 0.710
+     - 782 s
+   * - chain_before
+     - ss_cold
+     - 17.155
+     - 252.6
+     - 346.8
+     - 0.141
+     - 17.865
+     - 0.710
+     - 765 s
+   * - chain
+     - ss_hot
+     - 18.233
+     - 221.7
+     - 375.0
+     - 0.021
+     - 19.008
+     - 0.775
+     - 814 s
+   * - chain_before
+     - ss_hot
+     - 18.231
+     - 193.2
+     - 346.8
+     - 0.031
+     - 19.008
+     - 0.777
+     - 763 s
+   * - chain
+     - ff_hot
+     - 15.193
+     - 188.5
+     - 374.4
+     - 0.018
+     - 15.595
+     - 0.402
+     - 676 s
+   * - chain_before
+     - ff_hot
+     - 15.192
+     - 160.4
+     - 346.2
+     - 0.032
+     - 15.595
+     - 0.403
+     - 713 s
+   * - chain
+     - ff_cold
+     - no figure
+     -
+     -
+     -
+     -
+     -
+     - 719 s
+   * - chain_before
+     - ff_cold
+     - no figure
+     -
+     -
+     -
+     -
+     -
+     - 684 s
+
+Release 1 ns after an edge gives the longer wake and the later ready, as
+expected, and the two phases agree on the settled gain within 0.001 dB.
+
+Clock edges in the settled window
+---------------------------------
+
+Both benches give no figure at ff_cold, where the gain over the last
+100 ns spans 0.052 dB against the 0.05 dB check. The tail has settled
+there: in the windows that lie more than 2 ns from every clock breakpoint
+the gain spans 0.006 dB and drifts by less than 0.004 dB per 100 ns. The
+spread comes from the clock edges, where the gain moves by up to about
+0.035 dB for about 2 ns. The same bumps give most of the spread at the
+other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spread, chain
+     - Spread, chain_before
+     - Away from clock edges, chain and chain_before
+   * - tt
+     - 0.031 dB
+     - 0.031 dB
+     - 0.007 dB
+   * - ss_hot
+     - 0.034 dB
+     - 0.033 dB
+     - 0.009 dB
+   * - ss_cold
+     - 0.036 dB
+     - 0.034 dB
+     - 0.011 to 0.014 dB
+   * - ff_hot
+     - 0.047 dB
+     - 0.046 dB
+     - 0.005 to 0.006 dB
+   * - ff_cold
+     - 0.052 dB
+     - 0.052 dB
+     - 0.006 dB
+
+Part of each bump is the integration, because ngspice cuts its step to
+2 ps at every breakpoint of the clock's pulse source. In gersa_rf held
+enabled at ff_cold with the chain's options, with no sequencer, a pulse
+source on a 1 kohm load and connected to nothing else raised the spread
+of the last 100 ns of a 359 ns run from 0.0015 to 0.024 dB. The rest
+comes with the edges themselves. A chain run at ff_cold with the clock
+written as a behavioural source of the same shape, which sets no
+breakpoints, still spanned 0.055 dB, with bumps of up to 0.035 dB at the
+edges. Neither run is part of the benches. Both used the ff_cold
+netlists of the runs above with `ngspice -b` in folders of their own.
+
+The check was left at 0.05 dB over every window, so ff_cold gives no
+figure until the bench or the check is changed.
+
+Against the bench with a reference copy
+---------------------------------------
+
+The bench before this one (commit 58aef8a) woke the macro once, then
+measured two re-wakes in one 1.73 us transient: a release 1 ns after a
+rising edge at 626.5 ns, after a sleep of 155 ns, and one 2 ns before a
+rising edge at 1248.5 ns, after a sleep of 142 ns. The settled reference
+was an enabled copy of gersa_rf on its own leads in the same deck. Its
+runs are `signoff sim signoff/gersa.toml chain --corner C -j 1` at commit
+58aef8a on the same extracted core, started before the new runs and
+sharing the machine with them for most of their length. Each took one
+transient of 87,435 time points, and the table gives each release's own
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Release
+     - Corner
+     - Figure
+     - Reference copy (58aef8a)
+     - Own tail (e862270)
+   * - 1 ns after an edge
+     - tt
+     - gain_db
+     - 17.563
+     - 17.562
+   * -
+     -
+     - wake_ns
+     - 205.0
+     - 204.5
+   * -
+     -
+     - ready_ns
+     - 374.6
+     - 374.6
+   * -
+     -
+     - ready_error_db
+     - 0.062
+     - 0.046
+   * - 2 ns before an edge
+     - tt
+     - gain_db
+     - 17.564
+     - 17.561
+   * -
+     -
+     - wake_ns
+     - 176.9
+     - 176.4
+   * -
+     -
+     - ready_ns
+     - 346.4
+     - 346.4
+   * -
+     -
+     - ready_error_db
+     - 0.059
+     - 0.041
+   * - 1 ns after an edge
+     - ss_cold
+     - gain_db
+     - 17.130
+     - 17.155
+   * -
+     -
+     - wake_ns
+     - 280.0
+     - 279.9
+   * -
+     -
+     - ready_ns
+     - 375.1
+     - 375.1
+   * -
+     -
+     - ready_error_db
+     - 0.141
+     - 0.130
+   * - 2 ns before an edge
+     - ss_cold
+     - gain_db
+     - 17.151
+     - 17.155
+   * -
+     -
+     - wake_ns
+     - 253.5
+     - 252.6
+   * -
+     -
+     - ready_ns
+     - 346.8
+     - 346.8
+   * -
+     -
+     - ready_error_db
+     - 0.151
+     - 0.141
+
+The ready times agree exactly, and the wake times within 1 ns. The ready
+errors read 0.01 to 0.02 dB lower against the own tail than against the
+reference copy, which is within the spread of the tail itself.
+
+The old gain after an edge at ss_cold is 0.025 dB low, because it was
+read before the gain had settled. The old bench read each release's gain
+over the last 100 ns before the next power-down, about 380 to 480 ns
+after the release, and there the woken gain at ss_cold still rose by
+0.13 dB per 100 ns after the first release and by 0.05 dB per 100 ns
+after the second. The reference copy's check allowed 0.2 dB there and
+passed both. The new benches end 576 ns after the release, where the
+gain at ss_cold drifts by less than 0.004 dB per 100 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference copy, both releases in one run
+     - Own tail, chain and chain_before
+   * - tt
+     - 2052 s
+     - 672 s and 710 s
+   * - ss_cold
+     - 2055 s
+     - 782 s and 765 s
+
+The two new benches run side by side, so a corner now costs about 13
+minutes of wall time where it cost about 34, and 25 to 26 core-minutes
+where it cost 34.
