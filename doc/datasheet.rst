@@ -164,8 +164,9 @@ output to the first line of the table.
 
 .. figure:: plots/wakeup.png
 
-   Output envelope of the woken macro against an enabled copy, with
-   power_down, fast_charge, stage_enable and ready, at tt (chain bench).
+   Output envelope of the macro woken again after a short sleep, against
+   its settled level, with power_down, fast_charge, stage_enable and ready,
+   at tt (chain bench).
 
 Burst trains
 ------------
@@ -196,8 +197,8 @@ Curves
 .. figure:: plots/compression.png
 
    Gain against output power at tt: the compression bench on transistors
-   from the end of its fast ramp (60 ns) on, and the envelope model's Rapp
-   curve.
+   from the end of its fast ramp (60 ns) up to its -3 dBm target, and the
+   envelope model's Rapp curve.
 
 Layout
 ------

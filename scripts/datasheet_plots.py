@@ -15,6 +15,8 @@ import skrf
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import chain  # noqa: E402
 import envelope  # noqa: E402
 import extract  # noqa: E402
 
@@ -115,15 +117,16 @@ def plot_wakeup(runs, output, label):
     table = envelope.read_table(run_file(runs, "chain", "tt", "chain.txt"))
     time = envelope.column(table, "time")
     power_down = envelope.column(table, "v_power_down")
-    release = envelope.crossing(time, power_down, power_down[0] / 2, rising=False)
-    stop = release + 450e-9
-    chosen = (time > release - 30e-9) & (time < stop)
+    release = envelope.crossing(time, power_down, power_down[0] / 2, rising=False, after=chain.MEASURED_AFTER)
+    settled_db = envelope.wake(table, release_after=chain.MEASURED_AFTER, rewake=True)["gain_db"]
+    chosen = time > release - 30e-9
     centres, woken = envelope.envelope(time[chosen], envelope.column(table, "v_out")[chosen])
-    _, reference = envelope.envelope(time[chosen], envelope.column(table, "v_reference")[chosen])
+    _, source = envelope.envelope(time[chosen], envelope.column(table, "v_source")[chosen])
+    settled = float(np.median(source)) / 2 * 10 ** (settled_db / 20)
     figure, (amplitude, logic) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True,
                                               gridspec_kw={"height_ratios": [2, 1]})
-    amplitude.plot((centres - release) * 1e9, woken * 1e3, label="woken macro")
-    amplitude.plot((centres - release) * 1e9, reference * 1e3, linestyle="--", label="enabled reference")
+    amplitude.plot((centres - release) * 1e9, woken * 1e3, label="woken macro, re-wake")
+    amplitude.axhline(settled * 1e3, color="0.4", linestyle="--", linewidth=0.8, label="settled level")
     amplitude.set_ylabel("Output amplitude (mV)")
     amplitude.grid(True, linewidth=0.3)
     amplitude.legend(fontsize=7)

@@ -46,8 +46,7 @@ and two to settle.
 
 Every bench feeds the macro through a supply lead of 1 nH and 0.5 ohm and a
 ground lead of 0.1 nH and 0.05 ohm, which is the supply impedance the macro is
-designed for. In the chain bench the enabled reference copy has leads of
-its own, so that the woken copy cannot pull its supply.
+designed for.
 The ground inductance is the parameter ground_inductance of
 benches/leads.inc. `make ground-sweep` runs sparams with it from 0 to
 0.5 nH at every corner and writes doc/ground_lead_table.rst (design note
@@ -172,12 +171,23 @@ From extracted layout, make signoff at 3891f75.
 
 <!-- end of results table -->
 
-The chain bench measures a release 1 ns after a rising clock edge and one
-2 ns before a rising edge, and prints the worse of each figure. Its gain
-sits 0.4 to 0.8 dB below S21 at every corner. About 0.15 dB of that is
-the transient's integration, which reads a steady tone low at the chain's
-20 ps step with Gear's rule. The rest comes with the -25 dBm tone, which
-drives the output to about -7 dBm, and was not broken down.
+The chain and chain_before benches each wake one macro, let it sleep for
+about 100 ns and wake it again, and measure only the re-wake: chain with
+the release 1 ns after a rising clock edge, chain_before with the release
+2 ns before one. The settled gain is the macro's own gain over the last
+100 ns of the run, which must stay within 0.05 dB, and each bench also
+runs S21 of gersa_rf held enabled on the same leads and prints the gap
+between the two (design note "Chain bench and its settled reference"). On
+the extracted core the settled gain sits 0.40 to 0.78 dB below S21 (0.58 dB
+at tt). About 0.15 dB of that is the transient's
+integration, which reads a steady tone low at the chain's 20 ps step with
+Gear's rule. The rest comes with the -25 dBm tone, which drives the output
+to about -7 dBm, and was not broken down.
+
+At ff_cold both chain benches give no figure yet. The gain there has
+settled, but bumps of about 0.035 dB at each clock edge make the last
+100 ns span 0.052 dB, against the 0.05 dB that the settled gain must keep
+(design note "Chain bench and its settled reference").
 
 The gain at the fast corners is 2.5 to 3 dB below that at tt, because the
 cascoded bias core gives only about 1.1 times its typical current at ff_hot
@@ -193,10 +203,20 @@ faults of the model and the sequencer caught, and the four block
 configurations each ended SIGNOFF PASS.
 
 `make signoff` took 75 minutes for that run on this 8-core machine, which
-misses the 30-minute aim for the whole of CI. The chain bench runs about
-38 minutes a corner on the extracted netlists, where the driver alone is
-240 single-finger devices in each copy, and the five corners run side by
-side.
+misses the 30-minute aim for the whole of CI. The chain bench was then
+one 1.73 us transient with a reference copy and ran about 38 minutes a
+corner. The chain and compression benches now take the times below, each
+timed as one `signoff sim signoff/gersa.toml BENCH --corner C -j 1` on the
+extracted core (chain benches at commit e862270, compression at 215a182)
+while six to nine ngspice runs shared the eight cores (design notes "Chain
+bench and its settled reference" and "Compression ramp rate"). `minutes`
+is each bench's limit in signoff/gersa.toml.
+
+| Bench | tt | ss_cold | Slowest corner | minutes |
+|---|---|---|---|---|
+| chain | 11.2 min | 13.0 min | 13.6 min (ss_hot) | 30 |
+| chain_before | 11.8 min | 12.8 min | 12.8 min (ss_cold) | 30 |
+| compression | 4.4 min | 5.6 min | 7.1 min (ff_cold) | 20 |
 
 ## Using it
 
