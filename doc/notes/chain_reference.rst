@@ -87,7 +87,8 @@ Each run is `signoff sim signoff/gersa.toml BENCH --corner C -j 1` at
 commit e862270 on the extracted core (gersa_bias, gersa_mirror, gersa_lna
 and gersa_drv extracted, gersa_decap and the routed gersa_seq schematic).
 Every run has 55,898 to 55,913 time points, about 1 % more than the
-20 ps grid because the step is cut at every clock breakpoint. The wall time is that of the whole
+20 ps grid because the step is cut at every clock breakpoint. The wall
+time is that of the whole
 `signoff sim` command, of which the S-parameter run takes about 3 s. Six
 to nine ngspice runs in all shared the eight cores throughout.
 
@@ -194,8 +195,8 @@ to nine ngspice runs in all shared the eight cores throughout.
      -
      - 684 s
 
-Release 1 ns after an edge gives the longer wake and the later ready, as
-expected, and the two phases agree on the settled gain within 0.001 dB.
+The release 1 ns after an edge gives the longer wake and the later
+ready, and the two phases agree on the settled gain within 0.002 dB.
 
 Clock edges in the settled window
 ---------------------------------
@@ -241,11 +242,14 @@ Part of each bump is the integration, because ngspice cuts its step to
 enabled at ff_cold with the chain's options, with no sequencer, a pulse
 source on a 1 kohm load and connected to nothing else raised the spread
 of the last 100 ns of a 359 ns run from 0.0015 to 0.024 dB. The rest
-comes with the edges themselves. A chain run at ff_cold with the clock
-written as a behavioural source of the same shape, which sets no
-breakpoints, still spanned 0.055 dB, with bumps of up to 0.035 dB at the
-edges. Neither run is part of the benches. Both used the ff_cold
-netlists of the runs above with `ngspice -b` in folders of their own.
+comes with the edges themselves. With the clock written as a behavioural
+source of the same shape, which sets no breakpoints, chain at ff_cold
+still spanned 0.055 dB, with bumps of up to 0.035 dB at the edges, and
+chain_before at ff_cold 0.054 dB. The same change at tt lowered the
+settled gain of chain by 0.015 dB (17.547 dB) and raised its
+ready_error_db from 0.046 to 0.074 dB. None of these runs is part of the
+benches. Each ran the deck and netlists of the run above at its corner
+with `ngspice -b` in a folder of its own, with only the clock changed.
 
 The check was left at 0.05 dB over every window, so ff_cold gives no
 figure until the bench or the check is changed.
@@ -360,11 +364,11 @@ reference copy, which is within the spread of the tail itself.
 The old gain after an edge at ss_cold is 0.025 dB low, because it was
 read before the gain had settled. The old bench read each release's gain
 over the last 100 ns before the next power-down, about 380 to 480 ns
-after the release, and there the woken gain at ss_cold still rose by
-0.13 dB per 100 ns after the first release and by 0.05 dB per 100 ns
-after the second. The reference copy's check allowed 0.2 dB there and
-passed both. The new benches end 576 ns after the release, where the
-gain at ss_cold drifts by less than 0.004 dB per 100 ns.
+after the release, where the woken gain at ss_cold still rose by about
+0.11 dB per 100 ns. The reference copy's check allowed 0.2 dB there and
+passed it. Over the same span after its own release, the new chain run at
+ss_cold reads 17.131 dB, as the old one did, and it settles at 17.155 dB
+over its last 100 ns, 476 to 576 ns after the release.
 
 .. list-table::
    :header-rows: 1
