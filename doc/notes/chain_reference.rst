@@ -248,8 +248,10 @@ still spanned 0.055 dB, with bumps of up to 0.035 dB at the edges, and
 chain_before at ff_cold 0.054 dB. The same change at tt lowered the
 settled gain of chain by 0.015 dB (17.547 dB) and raised its
 ready_error_db from 0.046 to 0.074 dB. None of these runs is part of the
-benches. Each ran the deck and netlists of the run above at its corner
-with `ngspice -b` in a folder of its own, with only the clock changed.
+benches, and each ran with `ngspice -b` in a folder of its own on the
+netlists of the run above at its corner. The gersa_rf runs used a deck
+of their own with the chain's tone, leads and options, and the other runs
+the chain deck with only the clock changed.
 
 The check was left at 0.05 dB over every window, so ff_cold gives no
 figure until the bench or the check is changed.
