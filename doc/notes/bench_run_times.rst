@@ -69,3 +69,10 @@ chain run took 37 to 39 minutes and each compression run about 27 minutes,
 close to the 40 minutes that both then allowed. The `minutes` column above
 is set from those CI times, with room for a loaded machine. That whole CI
 run took 63 minutes.
+
+The chain bench has since become two benches, chain and chain_before,
+each one macro that wakes, sleeps and re-wakes in 1.11 us, and the
+compression transient now steps at 20 ps and stops at its target. On the
+extracted core each chain run takes 11 to 14 minutes and each compression
+run 4 to 7 minutes (design notes "Chain bench and its settled reference"
+and "Compression ramp rate").
