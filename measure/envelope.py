@@ -14,6 +14,7 @@ SAMPLES_PER_CYCLE = 32
 BAND_DB = 1.0
 SETTLED_DB = 0.05
 SETTLED_WINDOW_S = 100e-9
+CLOCK_HZ = 32e6
 
 
 class MeasureError(Exception):
@@ -134,7 +135,7 @@ def wake(table, source="v_source", woken="v_out", power_down="v_power_down", rea
     """Figures of the first release of power_down after a time, up to the next power-down.
 
     The settled reference is the woken copy's own gain over the last 100 ns of the window,
-    which must stay within 0.05 dB.
+    whose mean over one clock period must stay within 0.05 dB.
     """
     time = column(table, "time")
     half = float(np.median(column(table, supply))) / 2
@@ -168,16 +169,25 @@ def wake(table, source="v_source", woken="v_out", power_down="v_power_down", rea
     gain = gain_db(woken_amplitude, source_amplitude)
 
     # settled reference from the flat tail
+    per_clock = int(round(CARRIER_HZ / CLOCK_HZ))
     last_centre = centres[-1]
-    last = centres >= last_centre - SETTLED_WINDOW_S
-    if centres[0] > last_centre - SETTLED_WINDOW_S or last.sum() < 3:
-        raise MeasureError("the record is shorter than the settled window")
-    if not np.all(np.isfinite(gain[last])):
+    tail = np.flatnonzero(centres >= last_centre - SETTLED_WINDOW_S)
+    if tail.size < 3 or tail[0] < per_clock or centres[0] > last_centre - SETTLED_WINDOW_S:
+        raise MeasureError("the record is shorter than the settled window and one clock period before it")
+    reach = slice(tail[0] - per_clock + 1, None)
+    if not np.all(np.isfinite(gain[reach])):
         raise MeasureError("the woken copy has no carrier over the last 100 ns")
-    spread = float(np.max(gain[last]) - np.min(gain[last]))
+
+    # Judge drift on means over one clock period, because every clk edge puts a
+    # bump of a few hundredths of a dB and about 2 ns on the output that no
+    # settling of the bias makes
+    cumulative = np.concatenate(([0.0], np.cumsum(gain[reach])))
+    trailing = (cumulative[per_clock:] - cumulative[:-per_clock]) / per_clock
+    spread = float(np.max(trailing) - np.min(trailing))
+    ripple = float(np.max(gain[tail]) - np.min(gain[tail]))
     if spread > SETTLED_DB:
         raise MeasureError(f"the woken gain still moves by {spread:.3f} dB over the last 100 ns")
-    settled = float(np.median(gain[last]))
+    settled = float(np.median(gain[tail]))
 
     difference = gain - settled
     outside = np.flatnonzero(~(np.abs(difference) <= BAND_DB))
@@ -191,10 +201,13 @@ def wake(table, source="v_source", woken="v_out", power_down="v_power_down", rea
         "wake_ns": (last_outside - release) * 1e9,
         "ready_ns": (ready_at - release) * 1e9,
         "ready_error_db": abs(ready_difference),
+        "tail_spread_db": spread,
+        "clock_ripple_db": ripple,
     }
 
 
-WORST = {"gain_db": min, "wake_ns": max, "ready_ns": max, "ready_error_db": max}
+WORST = {"gain_db": min, "wake_ns": max, "ready_ns": max, "ready_error_db": max,
+         "tail_spread_db": max, "clock_ripple_db": max}
 
 
 def chain(table, release_after=(0.0,), rewake=False):

@@ -123,6 +123,30 @@ def test_chain_still_moving_at_the_end_fails():
         envelope.chain(case)
 
 
+def clock_bumps(case, size_db, edge_ns=0.5, period_ns=31.25, width_ns=2.0):
+    """Raise the woken output by size_db for width_ns after every clk edge."""
+    phase = np.mod(case["time"] * 1e9 - edge_ns, period_ns)
+    case["v_out"] = case["v_out"] * np.where(phase < width_ns, 10 ** (size_db / 20), 1.0)
+    return case
+
+
+def test_chain_clock_bumps_on_a_settled_tail_pass():
+    result = envelope.chain(clock_bumps(chain_case(wake=200.0), 0.04))
+    assert result["clock_ripple_db"] == pytest.approx(0.04, abs=0.01)
+    assert result["tail_spread_db"] < 0.01
+    assert result["gain_db"] == pytest.approx(20 * np.log10(2 * 0.2 / 0.03), abs=0.02)
+
+
+def test_chain_drift_under_clock_bumps_fails():
+    # a linear drift of 0.15 dB over the last 200 ns, under the same bumps
+    case = chain_case(wake=200.0)
+    time = case["time"]
+    drift_db = np.clip((time - 700e-9) / 200e-9, 0.0, None) * 0.15
+    case["v_out"] = case["v_out"] * 10 ** (drift_db / 20)
+    with pytest.raises(envelope.MeasureError, match="still moves"):
+        envelope.chain(clock_bumps(case, 0.04))
+
+
 def test_chain_never_reaching_the_band_fails():
     case = chain_case(wake=200.0)
     case["v_out"] = 0.001 * np.sin(2 * np.pi * F * case["time"])

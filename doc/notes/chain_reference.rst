@@ -38,9 +38,14 @@ Settled reference
 -----------------
 
 The settled gain is the woken macro's own gain (20 log10(2 Vout / Vsource)
-at the carrier) over the last 100 ns of the run. That gain must stay
-within 0.05 dB from its highest to its lowest window, or the bench gives
-no value. wake_ns is the last time after the release that the envelope
+at the carrier) over the last 100 ns of the run. That gain, averaged
+over one clock period (31.25 ns) ending at each point of those 100 ns,
+must stay within 0.05 dB from its highest to its lowest value, or the
+bench gives no value. The average is taken because every clock edge puts
+a bump of a few hundredths of a dB on the output for about 2 ns, which
+no settling of the bias makes (section Clock edges in the settled
+window). The bench prints the spread of the averages as tail_spread_db
+and the spread of the unaveraged gain as clock_ripple_db. wake_ns is the last time after the release that the envelope
 leaves the 1 dB band around the settled gain, and ready_error_db is the
 gap between the gain at the ready edge and the settled gain.
 
@@ -75,10 +80,7 @@ In the tt run of chain below, the gain over the last 100 ns spans
 0.031 dB. Most of that is short bumps of up to 0.03 dB, each a few
 nanoseconds long, at the clock edges. Between the edges the gain drifts
 down by about 0.005 dB over the 100 ns. The dip when fast_charge opens
-(about 0.5 dB, 312 ns after the release) recovers before ready. The
-spread is 0.031 dB in chain_before at tt and 0.036 and 0.034 dB in chain
-and chain_before at ss_cold, so the 0.05 dB flatness check has about
-0.015 dB of room at these two corners.
+(about 0.5 dB, 312 ns after the release) recovers before ready.
 
 Runs
 ----
@@ -88,9 +90,12 @@ commit e862270 on the extracted core (gersa_bias, gersa_mirror, gersa_lna
 and gersa_drv extracted, gersa_decap and the routed gersa_seq schematic).
 Every run has 55,898 to 55,913 time points, about 1 % more than the
 20 ps grid because the step is cut at every clock breakpoint. The wall
-time is that of the whole
-`signoff sim` command, of which the S-parameter run takes about 3 s. Six
-to nine ngspice runs in all shared the eight cores throughout.
+time is that of the whole `signoff sim` command, of which the
+S-parameter run takes about 3 s. Six to nine ngspice runs in all shared
+the eight cores throughout. At commit e862270 the flatness check took the
+unaveraged gain, so both ff_cold runs gave no figure, and the figures
+below are each run's chain.txt and whole.s2p read again by
+measure/envelope.py and model/extract.py with the clock-period average.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +108,8 @@ to nine ngspice runs in all shared the eight cores throughout.
      - ready_error_db
      - s21_db
      - settled_gap_db
+     - tail_spread_db
+     - clock_ripple_db
      - Wall time
    * - chain
      - tt
@@ -112,6 +119,8 @@ to nine ngspice runs in all shared the eight cores throughout.
      - 0.046
      - 18.140
      - 0.577
+     - 0.005
+     - 0.031
      - 672 s
    * - chain_before
      - tt
@@ -121,6 +130,8 @@ to nine ngspice runs in all shared the eight cores throughout.
      - 0.041
      - 18.140
      - 0.579
+     - 0.005
+     - 0.031
      - 710 s
    * - chain
      - ss_cold
@@ -130,6 +141,8 @@ to nine ngspice runs in all shared the eight cores throughout.
      - 0.130
      - 17.865
      - 0.710
+     - 0.009
+     - 0.036
      - 782 s
    * - chain_before
      - ss_cold
@@ -139,15 +152,19 @@ to nine ngspice runs in all shared the eight cores throughout.
      - 0.141
      - 17.865
      - 0.710
+     - 0.003
+     - 0.034
      - 765 s
    * - chain
      - ss_hot
-     - 18.233
+     - 18.232
      - 221.7
      - 375.0
      - 0.021
      - 19.008
      - 0.775
+     - 0.004
+     - 0.034
      - 814 s
    * - chain_before
      - ss_hot
@@ -157,6 +174,8 @@ to nine ngspice runs in all shared the eight cores throughout.
      - 0.031
      - 19.008
      - 0.777
+     - 0.004
+     - 0.033
      - 763 s
    * - chain
      - ff_hot
@@ -166,6 +185,8 @@ to nine ngspice runs in all shared the eight cores throughout.
      - 0.018
      - 15.595
      - 0.402
+     - 0.005
+     - 0.047
      - 676 s
    * - chain_before
      - ff_hot
@@ -175,24 +196,30 @@ to nine ngspice runs in all shared the eight cores throughout.
      - 0.032
      - 15.595
      - 0.403
+     - 0.004
+     - 0.046
      - 713 s
    * - chain
      - ff_cold
-     - no figure
-     -
-     -
-     -
-     -
-     -
+     - 14.899
+     - 318.5
+     - 374.4
+     - 0.035
+     - 15.282
+     - 0.383
+     - 0.003
+     - 0.052
      - 719 s
    * - chain_before
      - ff_cold
-     - no figure
-     -
-     -
-     -
-     -
-     -
+     - 14.898
+     - 290.3
+     - 346.2
+     - 0.051
+     - 15.282
+     - 0.384
+     - 0.002
+     - 0.052
      - 684 s
 
 The release 1 ns after an edge gives the longer wake and the later
@@ -201,8 +228,8 @@ ready, and the two phases agree on the settled gain within 0.002 dB.
 Clock edges in the settled window
 ---------------------------------
 
-Both benches give no figure at ff_cold, where the gain over the last
-100 ns spans 0.052 dB against the 0.05 dB check. The tail has settled
+A check on the unaveraged gain gave no figure at ff_cold, where the gain
+over the last 100 ns spans 0.052 dB against 0.05 dB. The tail has settled
 there: in the windows that lie more than 2 ns from every clock breakpoint
 the gain spans 0.006 dB and drifts by less than 0.004 dB per 100 ns. The
 spread comes from the clock edges, where the gain moves by up to about
@@ -253,8 +280,12 @@ netlists of the run above at its corner. The gersa_rf runs used a deck
 of their own with the chain's tone, leads and options, and the other runs
 the chain deck with only the clock changed.
 
-The check was left at 0.05 dB over every window, so ff_cold gives no
-figure until the bench or the check is changed.
+The check therefore judges the clock-period average, which a drift of the
+bias moves and a bump at each edge does not, and it keeps the 0.05 dB and
+the 100 ns. The averages span at most 0.009 dB at every corner, and the
+bumps stay visible as clock_ripple_db. A tail that drifts by more than
+0.05 dB in 100 ns under the same bumps still gives no figure
+(tests/test_envelope.py).
 
 Against the bench with a reference copy
 ---------------------------------------
