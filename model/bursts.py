@@ -62,7 +62,7 @@ def write_deck(path, card, name, starts, burst):
              "vsupply vdd 0 {vdd}", f"vin in 0 dc {INPUT_AMPLITUDE:.6g}", *control_sources(starts, burst),
              "nenvelope in fast_charge stage_enable power_down out vdd 0 envelope", "",
              ".control", f"pre_osdi {OSDI}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=9", f"tran 10n {LENGTH:g} 0 100n",
+             "option numdgt=9", "option method=gear", f"tran 10n {LENGTH:g} 0 100n",
              "let v_out = v(out)", "let i_supply = -i(vsupply)", "wrdata train.txt v_out i_supply",
              ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")

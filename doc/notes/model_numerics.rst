@@ -42,3 +42,20 @@ measures, and the ceiling is 100 ns. The model holds no carrier or clock
 (each is an envelope or a level), and the step still follows the bias
 constants through the truncation error. Both trains take about 3 s, and
 the first train's figures moved by at most 0.01 dB and 0.002 nJ.
+
+Step collapse once the bias settles
+-----------------------------------
+
+The model deck of the model bench took 53 s at tt, where the other corners
+took under a second. Under the trapezoidal rule, about 430 ns after
+fast_charge opened on the copy released after a clock edge, the bias node
+had settled to within about 1e-10 of its target and the step fell from
+0.1 ns to tens of femtoseconds, so the last 50 ns of the 800 ns run held
+over 400,000 points. The same happened with the fast_charge step set to
+zero. A looser abstol (1e-10), a larger chgtol (1e-12) and a tighter reltol
+(1e-4) kept the collapse, while abstol=1e-15 with chgtol=1e-20, xmu=0.4 and
+Gear's rule each avoided it.
+
+Fix: the model deck and the burst trains use Gear's rule (option
+method=gear), which ran the same deck in 0.3 s. Both wake-up envelopes
+moved by at most 0.011 dB against the trapezoidal run.
