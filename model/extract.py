@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 from skrf.circuit import Circuit
-from scipy.optimize import curve_fit, least_squares
+from scipy.optimize import brentq, curve_fit, least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
 from envelope import MeasureError, read_table  # noqa: E402
@@ -233,67 +233,131 @@ def last_outside(time, gain_db, settled_db, after, band_db=BAND_DB):
     return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
-def wake_response(time, stage_enable, fast_charge_open, tau, step, tau_step, tau_filter):
-    """Bias level of the model after a release: first order from stage_enable, then the step
-    when fast_charge opens, decaying with tau_step, and the rest through tau_filter."""
+def wake_response(time, stage_enable, fast_charge_open, tau, step, tau_step, tau_filter, closed_level=1.0,
+                  tau_onset=0.0):
+    """Bias level of the model after a release: first order from stage_enable towards
+    closed_level, then the dip that the opening of fast_charge makes, and the rest
+    towards the settled level through tau_filter. The dip is step times the difference
+    of a fall with tau_onset and a recovery with tau_step; a tau_onset of zero makes
+    it an instant step."""
     time = np.asarray(time, dtype=float)
-    closed = 1 - np.exp(-np.clip(time - stage_enable, 0, None) / tau)
+    closed = closed_level * (1 - np.exp(-np.clip(time - stage_enable, 0, None) / tau))
     since = np.clip(time - fast_charge_open, 0, None)
-    left = math.exp(-(fast_charge_open - stage_enable) / tau)
-    opened = 1 - left * np.exp(-since / tau_filter) - step * np.exp(-since / tau_step)
+    left = 1 - closed_level * (1 - math.exp(-(fast_charge_open - stage_enable) / tau))
+    onset = 1 - np.exp(-since / tau_onset) if tau_onset > 0 else 1.0
+    dip = step * (onset - (1 - np.exp(-since / tau_step)))
+    opened = 1 - left * np.exp(-since / tau_filter) - dip
     return np.where(time < stage_enable, 0.0, np.where(time < fast_charge_open, closed, opened))
 
 
-def fit_wake(time, gain_db, settled_db, stage_enable, fast_charge_open, stop):
-    """Settling constants and fast_charge step of the model from a woken envelope.
+def closed_rise(entry, entry_ratio, held, held_ratio):
+    """tau and closed_level of a first-order rise from zero that passes through both
+    (time, ratio) points, with times counted from stage_enable."""
+    if not 0 < entry < held:
+        raise ExtractionError("the band entry must come after stage_enable and before the held point")
+    target = held_ratio / entry_ratio
 
-    tau puts the model into the 1 dB band when the envelope enters it before
-    fast_charge opens, or, where it never does, gives the envelope's deficit just
-    before the opening. step, tau_step and tau_filter are a least-squares fit to
-    the deficit from the opening to stop."""
+    def excess(tau):
+        return (1 - math.exp(-held / tau)) / (1 - math.exp(-entry / tau)) - target
+
+    # The ratio of the two points runs from 1 for a fast rise to held / entry for a slow one
+    shortest, longest = entry * 1e-3, held * 1e3
+    if not excess(shortest) < 0 < excess(longest):
+        raise ExtractionError(f"no first-order rise reaches {entry_ratio:.4f} at {entry * 1e9:.1f} ns "
+                              f"and {held_ratio:.4f} at {held * 1e9:.1f} ns")
+    tau = brentq(excess, shortest, longest, xtol=1e-15, rtol=1e-12)
+    return tau, entry_ratio / (1 - math.exp(-entry / tau))
+
+
+def fit_wake(time, gain_db, settled_db, stage_enable, fast_charge_open, stop):
+    """Settling constants, closed level and fast_charge step of the model from a woken envelope.
+
+    Where the envelope enters the 1 dB band before fast_charge opens, tau and
+    closed_level give a first-order rise through that entry and through the mean
+    level from 6 to 2 ns before the opening. Where it never does, closed_level
+    is 1 and tau gives the envelope's deficit just before the opening. step,
+    tau_step and tau_filter are a least-squares fit to the deficit from the
+    opening to stop."""
     time = np.asarray(time, dtype=float)
-    ratio = 10 ** ((np.asarray(gain_db, dtype=float) - settled_db) / 20)
+    gain_db = np.asarray(gain_db, dtype=float)
+    ratio = 10 ** ((gain_db - settled_db) / 20)
     if fast_charge_open - stage_enable < 20e-9 or stop - fast_charge_open < 20e-9:
         raise ExtractionError("the envelope must run at least 20 ns on each side of the opening")
     closed = (time > stage_enable) & (time < fast_charge_open - 2e-9)
     if np.count_nonzero(closed) < 10:
         raise ExtractionError("too few envelope points between stage_enable and the opening")
-    band = 10 ** (-BAND_DB / 20)
     outside = np.flatnonzero(~(np.abs(gain_db[closed] - settled_db) <= BAND_DB))
     closed_time = time[closed]
     if outside.size == 0:
         raise ExtractionError("the envelope is inside the band from stage_enable on")
+    held = closed & (time >= fast_charge_open - 6e-9)
+    if np.count_nonzero(held) < 2:
+        raise ExtractionError("too few envelope points just before the opening")
+    held_ratio = float(np.mean(ratio[held]))
     if outside[-1] < closed_time.size - 1:
         entry = last_outside(closed_time, gain_db[closed], settled_db, stage_enable)
-        tau = (entry - stage_enable) / math.log(1 / (1 - band))
+        entry_ratio = float(np.interp(entry, closed_time, ratio[closed]))
+        tau, closed_level = closed_rise(entry - stage_enable, entry_ratio,
+                                        float(np.mean(time[held])) - stage_enable, held_ratio)
     else:
         deficit = 1 - float(ratio[closed][-1])
         if not 0 < deficit < 1:
             raise ExtractionError("the envelope before the opening lies outside its range")
         tau = (closed_time[-1] - stage_enable) / math.log(1 / deficit)
+        closed_level = 1.0
 
     after = (time >= fast_charge_open) & (time <= stop)
     if np.count_nonzero(after) < 10:
         raise ExtractionError("too few envelope points after the opening")
 
-    def deficit(moment, step, tau_step, tau_filter):
-        return 1 - wake_response(moment, stage_enable, fast_charge_open, tau, step, tau_step, tau_filter)
+    # Hold the modelled trough at the envelope's own, because the wake time turns on
+    # whether the trough leaves the band. Where the envelope never falls below its
+    # level before the opening, the step is left free.
+    moments, wanted = time[after], ratio[after]
+    lowest = int(np.argmin(wanted))
+    trough = float(wanted[lowest]) if 0 < lowest < wanted.size - 1 and wanted[lowest] < held_ratio else None
+    grid = np.arange(fast_charge_open, stop, 0.05e-9)
+
+    def level(moment, step, shape):
+        tau_step, tau_filter, tau_onset = shape
+        return wake_response(moment, stage_enable, fast_charge_open, tau, step, tau_step, tau_filter,
+                             closed_level, tau_onset)
+
+    def trough_step(shape):
+        def excess(step):
+            return float(np.min(level(grid, step, shape))) - trough
+        if excess(0.9) >= 0:
+            return 0.9
+        if excess(-0.5) <= 0:
+            return -0.5
+        return brentq(excess, -0.5, 0.9, xtol=1e-9)
+
+    def residual(values):
+        shape = tuple(values[-3:])
+        step = trough_step(shape) if trough is not None else values[0]
+        return level(moments, step, shape) - wanted
 
     # Start from a few recovery constants and keep the closest fit
     best = None
     for guess in (3e-9, 10e-9, 30e-9):
+        start = [guess, 40e-9, 1e-9]
+        lower, upper, scale = [1e-9, 1e-9, 0.1e-9], [1e-6, 1e-6, 20e-9], [1e-8, 1e-8, 1e-9]
+        if trough is None:
+            start, lower, upper, scale = [0.02] + start, [-0.5] + lower, [0.9] + upper, [0.01] + scale
         try:
-            values, _ = curve_fit(deficit, time[after], 1 - ratio[after], p0=(0.02, guess, 40e-9),
-                                  bounds=([-0.5, 1e-9, 1e-9], [0.9, 1e-6, 1e-6]), x_scale=(0.01, 1e-8, 1e-8))
-        except (RuntimeError, ValueError):
+            result = least_squares(residual, start, bounds=(lower, upper), x_scale=scale)
+        except ValueError:
             continue
-        cost = float(np.sum((deficit(time[after], *values) - (1 - ratio[after])) ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, values)
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
     if best is None:
         raise ExtractionError("the fast_charge step fit failed from every start")
-    step, tau_step, tau_filter = (float(value) for value in best[1])
-    return {"tau": tau, "step": step, "tau_step": tau_step, "tau_filter": tau_filter}
+    tau_step, tau_filter, tau_onset = (float(value) for value in best.x[-3:])
+    step = trough_step((tau_step, tau_filter, tau_onset)) if trough is not None else float(best.x[0])
+    if trough is not None and abs(float(np.min(level(grid, step, (tau_step, tau_filter, tau_onset)))) - trough) > 1e-4:
+        raise ExtractionError(f"no step gives the envelope's trough of {trough:.4f}")
+    return {"tau": tau, "closed_level": closed_level, "step": step, "tau_step": tau_step,
+            "tau_filter": tau_filter, "tau_onset": tau_onset}
 
 
 def settled_steps(time, gain_db, starts, length, skip):

@@ -7,7 +7,7 @@ module gersa_envelope(in, fast_charge, stage_enable, power_down, out, vdd, vss);
     output out;
     inout vdd, vss;
     electrical in, fast_charge, stage_enable, power_down, out, vdd, vss;
-    electrical bias, opened;
+    electrical bias, onset, opened;
 
     // Small signal and compression
     parameter real gain_db = 15.0;
@@ -19,9 +19,14 @@ module gersa_envelope(in, fast_charge, stage_enable, power_down, out, vdd, vss);
     parameter real tau_filter = 100e-9 from (0:inf);
     parameter real tau_down = 5e-9 from (0:inf);
 
-    // Bias step when fast_charge opens, as a fraction of the settled bias
+    // Bias level reached while fast_charge is closed, as a fraction of the settled bias
+    parameter real closed_level = 1.0 from (0:inf);
+
+    // Dip when fast_charge opens: step times a fall with tau_onset less a
+    // recovery with tau_step, as a fraction of the settled bias
     parameter real step = 0.0;
     parameter real tau_step = 10e-9 from (0:inf);
+    parameter real tau_onset = 0.0 from [0:inf);
 
     // Supply currents
     parameter real i_stages = 7e-3 from [0:inf);
@@ -41,17 +46,19 @@ module gersa_envelope(in, fast_charge, stage_enable, power_down, out, vdd, vss);
         down = 0.5 * (1.0 + tanh((V(power_down, vss) - threshold) / edge_width));
 
         // Settle the bias, through the filter resistor once fast_charge opens
-        target = enable * (1.0 - down);
+        target = enable * (1.0 - down) * (charge * closed_level + 1.0 - charge);
         settling = down * tau_down + (1.0 - down) * (charge * tau + (1.0 - charge) * tau_filter);
         I(bias) <+ V(bias) - target;
         I(bias) <+ settling * ddt(V(bias));
 
-        // Lag the opening of fast_charge, so that the step starts in full
-        // when the gate opens and decays with tau_step. The step is scaled
-        // by the target, so it vanishes in power-down.
+        // Lag the opening of fast_charge twice, so that the dip falls with
+        // tau_onset and recovers with tau_step. The dip is scaled by the
+        // target, so it vanishes in power-down.
+        I(onset) <+ V(onset) - (1.0 - charge);
+        I(onset) <+ tau_onset * ddt(V(onset));
         I(opened) <+ V(opened) - (1.0 - charge);
         I(opened) <+ tau_step * ddt(V(opened));
-        kick = step * target * ((1.0 - charge) - V(opened));
+        kick = step * target * (V(onset) - V(opened));
         level = V(bias) - kick;
 
         // Scale the gain with the bias level and compress on a Rapp curve.

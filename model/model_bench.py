@@ -261,8 +261,8 @@ def fit_currents(wake, steps):
 
 
 def write_model_card(folder, parameters, volts):
-    names = ("gain_db", "vsat", "smoothness", "tau", "tau_filter", "tau_down", "step", "tau_step",
-             "i_stages", "i_idle", "i_down")
+    names = ("gain_db", "vsat", "smoothness", "tau", "tau_filter", "tau_down", "closed_level", "step", "tau_step",
+             "tau_onset", "i_stages", "i_idle", "i_down")
     card = " ".join(f"{name}={parameters[name]:.6g}" for name in names)
     (folder / "model.inc").write_text(
         f".param vdd={volts:g}\n.model envelope gersa_envelope {card} threshold={volts / 2:g}\n"
@@ -376,7 +376,9 @@ def main():
     print(f"tau_follow_ns = {tau_follow * 1e9:.2f}")
     print(f"tau_ns = {parameters['tau'] * 1e9:.2f}")
     print(f"tau_filter_ns = {parameters['tau_filter'] * 1e9:.2f}")
+    print(f"closed_level = {parameters['closed_level']:.4f}")
     print(f"step_pct = {parameters['step'] * 100:.2f}")
+    print(f"tau_onset_ns = {parameters['tau_onset'] * 1e9:.2f}")
     print(f"tau_step_ns = {parameters['tau_step'] * 1e9:.2f}")
     print(f"tau_down_ns = {parameters['tau_down'] * 1e9:.2f}")
     print(f"stages_ma = {parameters['i_stages'] * 1e3:.3f}")

@@ -121,3 +121,23 @@ def test_no_step_is_left_in_power_down(tmp_path):
                "vpower_down power_down 0 pwl(0 0 300n 0 300.01n 1.8)"]
     data = run_model(tmp_path, sources, "tran 0.1n 400n 0 0.1n", [], card=card)
     assert np.interp(360e-9, data["scale"], data["v(out)"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_closed_level_and_a_dip_with_an_onset(tmp_path):
+    card = CARD + " closed_level=1.05 step=0.2 tau_step=20n tau_onset=3n"
+    data = run_model(tmp_path, WAKE, "tran 0.1n 400n 0 0.1n", ["v(nenvelope#bias)"], card=card)
+    time, bias, output = data["scale"], data["v(nenvelope#bias)"], data["v(out)"]
+
+    # the bias rises towards closed_level while fast_charge is closed
+    assert np.interp(130e-9, time, bias) == pytest.approx(1.05 * (1 - math.exp(-1)), abs=0.01)
+
+    # then the dip falls with tau_onset and recovers with tau_step
+    for moment in (201e-9, 203e-9, 210e-9, 240e-9):
+        since = (moment - 200e-9) / 1e-9
+        dip = 0.2 * ((1 - math.exp(-since / 3)) - (1 - math.exp(-since / 20)))
+        level = np.interp(moment, time, bias) - dip
+        assert np.interp(moment, time, output) / 1e-3 == pytest.approx(10.0 * level, rel=0.01)
+
+    # and the bias settles back to 1 through tau_filter
+    at_open = np.interp(200e-9, time, bias)
+    assert np.interp(290e-9, time, bias) == pytest.approx(1 - (1 - at_open) * math.exp(-1), abs=0.005)

@@ -131,25 +131,75 @@ def test_wake_response_follows_its_equations():
     assert level[3] == pytest.approx(1 - left * np.exp(-10 / 40) - 0.1 * np.exp(-2))
 
 
-def synthetic_wake(tau, step, tau_step, tau_filter):
+def test_wake_response_with_a_closed_level_and_a_slow_onset():
+    moments = np.array([130e-9, 200e-9, 203e-9])
+    level = extract.wake_response(moments, 100e-9, 200e-9, 30e-9, 0.1, 20e-9, 40e-9, closed_level=1.02,
+                                  tau_onset=3e-9)
+    held = 1.02 * (1 - np.exp(-100 / 30))
+    assert level[0] == pytest.approx(1.02 * (1 - np.exp(-1)))
+    assert level[1] == pytest.approx(held)
+    dip = 0.1 * ((1 - np.exp(-1)) - (1 - np.exp(-3 / 20)))
+    assert level[2] == pytest.approx(1 - (1 - held) * np.exp(-3 / 40) - dip)
+
+
+def synthetic_wake(tau, step, tau_step, tau_filter, closed_level=1.0, tau_onset=0.0):
     time = np.arange(0, 420e-9, 0.4e-9)
-    level = extract.wake_response(time, 130e-9, 317e-9, tau, step, tau_step, tau_filter)
+    level = extract.wake_response(time, 130e-9, 317e-9, tau, step, tau_step, tau_filter, closed_level, tau_onset)
     return time, 16 + 20 * np.log10(np.clip(level, 1e-4, None))
 
 
 @pytest.mark.parametrize("step", [0.11, -0.05])
-def test_wake_fit_recovers_a_known_step(step):
+def test_wake_fit_follows_an_instant_step(step):
     time, gain = synthetic_wake(35e-9, step, 12e-9, 50e-9)
     fitted = extract.fit_wake(time, gain, 16.0, 130e-9, 317e-9, 400e-9)
     assert fitted["tau"] == pytest.approx(35e-9, rel=0.01)
-    assert fitted["step"] == pytest.approx(step, rel=0.03)
-    assert fitted["tau_step"] == pytest.approx(12e-9, rel=0.05)
+    assert fitted["closed_level"] == pytest.approx(1.0, abs=1e-3)
+
+    # an onset shorter than one envelope window trades against the step's size
+    assert fitted["tau_onset"] < 1e-9
+    assert fitted["step"] == pytest.approx(step, rel=0.15)
+    response = extract.wake_response(time, 130e-9, 317e-9, fitted["tau"], fitted["step"], fitted["tau_step"],
+                                     fitted["tau_filter"], fitted["closed_level"], fitted["tau_onset"])
+    after = time >= 320e-9
+    assert 20 * np.log10(response[after]) == pytest.approx(gain[after] - 16, abs=0.03)
+
+
+def test_wake_fit_recovers_a_closed_level_and_a_delayed_dip():
+    time, gain = synthetic_wake(35e-9, 0.14, 22e-9, 700e-9, closed_level=1.01, tau_onset=1.5e-9)
+    fitted = extract.fit_wake(time, gain, 16.0, 130e-9, 317e-9, 400e-9)
+    assert fitted["tau"] == pytest.approx(35e-9, rel=0.01)
+    assert fitted["closed_level"] == pytest.approx(1.01, abs=1e-3)
+    assert fitted["step"] == pytest.approx(0.14, rel=0.05)
+    assert fitted["tau_onset"] == pytest.approx(1.5e-9, rel=0.2)
+    assert fitted["tau_step"] == pytest.approx(22e-9, rel=0.05)
+
+    # the trough of the fitted response is the envelope's own
+    after = time >= 317e-9
+    response = extract.wake_response(time, 130e-9, 317e-9, fitted["tau"], fitted["step"], fitted["tau_step"],
+                                     fitted["tau_filter"], fitted["closed_level"], fitted["tau_onset"])
+    assert np.min(response[after]) == pytest.approx(np.min(10 ** ((gain[after] - 16) / 20)), abs=2e-4)
+
+
+def test_closed_rise_through_two_points():
+    tau, level = extract.closed_rise(60e-9, 1.02 * (1 - np.exp(-2)), 180e-9, 1.02 * (1 - np.exp(-6)))
+    assert tau == pytest.approx(30e-9, rel=1e-6)
+    assert level == pytest.approx(1.02, rel=1e-6)
+
+
+def test_closed_rise_that_no_first_order_curve_passes_fails():
+    # a later point lower than the earlier one
+    with pytest.raises(extract.ExtractionError):
+        extract.closed_rise(60e-9, 0.9, 180e-9, 0.85)
+    # the later point comes first
+    with pytest.raises(extract.ExtractionError):
+        extract.closed_rise(180e-9, 0.9, 60e-9, 0.95)
 
 
 def test_wake_fit_of_a_slow_envelope_uses_the_deficit_at_the_opening():
     time, gain = synthetic_wake(120e-9, 0.0, 12e-9, 60e-9)
     fitted = extract.fit_wake(time, gain, 16.0, 130e-9, 317e-9, 400e-9)
     assert fitted["tau"] == pytest.approx(120e-9, rel=0.02)
+    assert fitted["closed_level"] == 1.0
     assert fitted["tau_filter"] == pytest.approx(60e-9, rel=0.05)
 
 
