@@ -51,10 +51,11 @@ build/model/gersa_envelope.osdi: model/gersa_envelope.va
 # Run burst trains on the model fitted at the typical corner, outside CI
 bursts: all
 	@mkdir -p build/bursts
-	signoff sim $(CONFIG) model --corner tt --out build/bursts/fit > build/bursts/fit.log 2>&1 \
+	signoff sim -j 1 $(CONFIG) model --corner tt --out build/bursts/fit > build/bursts/fit.log 2>&1 \
 	    || { cat build/bursts/fit.log; exit 1; }
 	@cat build/bursts/fit.log
-	$(PYTHON) model/bursts.py build/bursts/fit/spec/model/tt/model.inc build/bursts --output doc/bursts_table.rst
+	$(PYTHON) model/bursts.py build/bursts/fit/spec/model/tt/model.inc build/bursts --output doc/bursts_table.rst \
+	    --label "extracted layout, make bursts at $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unversioned tree')$$(git diff --quiet HEAD 2>/dev/null || echo ' with changes')"
 
 # Netlist each leaf schematic
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc

@@ -52,3 +52,13 @@ def test_short_or_garbled_train_fails(tmp_path):
     (tmp_path / "train.txt").write_text("time v_out\n0 0\n0.01 0\n")
     with pytest.raises(bursts.BurstError):
         bursts.read_train(tmp_path / "train.txt")
+
+
+def test_table_names_its_fitting_run(tmp_path):
+    row = {"bursts": 10, "burst_us": 100.0, "average_ua": 751.4, "wake_energy_nj": 2.858,
+           "ready_gain_low_db": 18.1, "ready_gain_high_db": 18.12, "settled_gain_db": 18.16}
+    table = tmp_path / "table.rst"
+    bursts.write_table(table, [("100 us every 1 ms", row)], "extracted layout, make bursts at abc1234")
+    text = table.read_text()
+    assert "make bursts at abc1234" in text
+    assert "751.4" in text and "18.10 to 18.12" in text
