@@ -11,8 +11,11 @@ EDGE = 1e-9
 # Two edges for the reset synchroniser and one to leave reset come before CHARGE
 LEAVE_RESET = 3
 
-# First rising clock edge after a release 1 ns after an edge, or 2 ns before one
-FIRST_EDGE = {"after": CLOCK_PERIOD - 1e-9, "before": 2e-9}
+# Release 1 ns after a rising clock edge, or 2 ns before one
+RELEASE_OFFSET = {"after": 1e-9, "before": -2e-9}
+
+# First rising clock edge after each release
+FIRST_EDGE = {phase: -offset % CLOCK_PERIOD for phase, offset in RELEASE_OFFSET.items()}
 
 
 class SequenceError(Exception):

@@ -1,11 +1,11 @@
 GERSA sequencer bench, RTL through d_cosim with the envelope model
 
-* Envelope model as the model bench fitted it at tt on the extracted blocks
-.model envmodel gersa_envelope gain_db=18.16 vsat=0.995 smoothness=1.97 tau=49.6n tau_filter=53.0n tau_down=2.9n i_stages=7.08m i_idle=0.45m i_down=1.5n
+* Envelope model as the model bench fitted it at tt on the extracted blocks at e91bc2e
+.model envmodel gersa_envelope gain_db=18.16 vsat=1.120 smoothness=1.27 tau=37.1n tau_filter=800n tau_down=2.7n
++ closed_level=1.011 step=0.0788 tau_step=27.1n tau_onset=1.79n i_stages=7.60m i_idle=0.45m i_down=2.7n
 
-* Drive the supply, the clock and the input envelope
+* Drive the supply and the input envelope, and the clock and power_down from tb/seq_stimulus.py
 vdd vdd 0 1.8
-vclk clk 0 PULSE(0 1.8 0 1n 1n 14.625n 31.25n)
 vin in 0 10m
 .include stimulus.inc
 

@@ -5,18 +5,22 @@ import math
 import random
 import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import sequence  # noqa: E402
 
 SEED = 2440
-PERIOD = 31.25e-9
-FIRST_EDGE = 0.5e-9
-EDGE = 1e-9
+PERIOD = sequence.CLOCK_PERIOD
+EDGE = sequence.EDGE
+FIRST_EDGE = EDGE / 2
 VDD = 1.8
 UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 # Release offsets from a rising clk edge
 RELEASES = {
-    "after": (1e-9, 1e-9),
-    "before": (-2e-9, -2e-9),
+    "after": (sequence.RELEASE_OFFSET["after"],) * 2,
+    "before": (sequence.RELEASE_OFFSET["before"],) * 2,
     "high": (4e-9, 12e-9),
     "low": (19e-9, 28e-9),
 }
@@ -116,7 +120,9 @@ def main():
 
     stop = stop_time(args.deck)
     pulses = schedule(args.seed, stop)
+    high = PERIOD / 2 - EDGE
     lines = [f"* Sequencer bench stimulus, written by tb/seq_stimulus.py with seed {args.seed}",
+             f"vclk clk 0 PULSE(0 {VDD:g} 0 {EDGE * 1e9:g}n {EDGE * 1e9:g}n {high * 1e9:.4f}n {PERIOD * 1e9:g}n)",
              "vpower_down power_down 0 PWL("]
     lines += [f"+ {time * 1e9:.4f}n {volts:g}" for time, volts in pwl(pulses, stop)]
     lines.append("+ )")
