@@ -347,13 +347,20 @@ def main():
     before = extract.read_columns(folder / "wake_before.txt", names)
     centres, gain_before = extract.gain_envelope(*toned(before))
     ready = RELEASE + events["before"]["ready"]
-    transistor_wake = extract.last_outside(centres, gain_before, settled_db, RELEASE)
+    wakes = {}
+    try:
+        wakes["transistor"] = extract.last_outside(centres, gain_before, settled_db, RELEASE)
+    except extract.ExtractionError as error:
+        print(f"model: no transistor wake time, {error}")
     transistor_ready_db = float(np.interp(ready, centres, gain_before)) - settled_db
     tail = centres >= centres[-1] - 20e-9
     tail_db = float(np.median(gain_before[tail]))
     with np.errstate(divide="ignore"):
         model_gain = 20 * np.log10(np.abs(wake["v_before"]) / (TONE_EMF / 2))
-    model_wake = extract.last_outside(model_time, model_gain, model_settled_db, RELEASE)
+    try:
+        wakes["model"] = extract.last_outside(model_time, model_gain, model_settled_db, RELEASE)
+    except extract.ExtractionError as error:
+        print(f"model: no model wake time, {error}")
     model_ready_gain = float(np.interp(ready, model_time, model_gain))
     model_ready_db = model_ready_gain - model_settled_db
 
@@ -384,9 +391,12 @@ def main():
     print(f"stages_ma = {parameters['i_stages'] * 1e3:.3f}")
     print(f"idle_ma = {parameters['i_idle'] * 1e3:.3f}")
     print(f"down_ua = {parameters['i_down'] * 1e6:.3f}")
-    print(f"transistor_wake_ns = {(transistor_wake - RELEASE) * 1e9:.1f}")
-    print(f"model_wake_ns = {(model_wake - RELEASE) * 1e9:.1f}")
-    print(f"wake_error_ns = {abs(model_wake - transistor_wake) * 1e9:.1f}")
+
+    # Leave out a wake time that the record cannot give, so that its row fails unmeasured
+    for name, moment in wakes.items():
+        print(f"{name}_wake_ns = {(moment - RELEASE) * 1e9:.1f}")
+    if len(wakes) == 2:
+        print(f"wake_error_ns = {abs(wakes['model'] - wakes['transistor']) * 1e9:.1f}")
     print(f"transistor_ready_db = {transistor_ready_db:.3f}")
     print(f"model_ready_db = {model_ready_db:.3f}")
     print(f"ready_agreement_db = {abs(model_ready_db - transistor_ready_db):.3f}")
