@@ -78,10 +78,10 @@ and power_down, and gives the output amplitude and the supply current:
 - the output compresses on a Rapp curve with a saturated amplitude and a
   smoothness;
 - the bias settles through one first-order constant after stage_enable
-  while fast_charge is closed, another once it opens, and a third in
-  power-down;
-- when fast_charge opens, the bias level steps down by a fraction and
-  recovers through a constant of its own;
+  towards a closed level while fast_charge is closed, another towards the
+  settled level once it opens, and a third in power-down;
+- when fast_charge opens, the bias level dips by a fraction that falls
+  and recovers through constants of its own;
 - the supply current is the bias and mirror current, plus the stage
   current times the settled fraction, or the power-down current.
 
@@ -92,7 +92,8 @@ four-port with its chip ground and supply as ports, joined with one ground
 lead and one supply lead. The Rapp curve comes from amplitude steps of the
 whole core held enabled, and the settling constants, the fast_charge step
 and the currents from a wake-up of the whole core by the sequencer's
-outputs for a release 1 ns after a rising clock edge. The model is then
+outputs for a release 1 ns after a rising clock edge, with the modelled
+dip held to the envelope's own trough. The model is then
 judged on a wake-up that it was not fitted to, from a release 2 ns before
 a rising edge, and on the step near -3 dBm output that the Rapp fit leaves
 out. model/sequence.py gives every edge time from the counts in
