@@ -61,6 +61,14 @@ module gersa_envelope(in, fast_charge, stage_enable, power_down, out, vdd, vss);
         kick = step * target * (V(onset) - V(opened));
         level = V(bias) - kick;
 
+        // Bound the step while the bias or the dip still moves. The
+        // simulator's own step control let the dip pass under a 100 ns
+        // ceiling, because it does not see these internal constants.
+        if (abs(kick) > 1e-4)
+            $bound_step(0.1 * min(tau_step, max(tau_onset, 1e-9)));
+        else if (abs(V(bias) - target) > 1e-4)
+            $bound_step(0.1 * settling);
+
         // Scale the gain with the bias level and compress on a Rapp curve.
         // The square keeps the power real when the bias undershoots zero,
         // and the floor keeps its derivative finite when the drive is zero.

@@ -59,3 +59,19 @@ Gear's rule each avoided it.
 Fix: the model deck and the burst trains use Gear's rule (option
 method=gear), which ran the same deck in 0.3 s. Both wake-up envelopes
 moved by at most 0.011 dB against the trapezoidal run.
+
+Dip lost under the 100 ns ceiling
+---------------------------------
+
+Once the model had its fast_charge dip, the burst table gave 18.23 dB at
+every ready edge, above the settled 18.14 dB, while a run of the same
+train with a 1 ns ceiling gave 18.11 dB. ngspice's step control did not
+follow the model's internal constants, so under the 100 ns ceiling the
+dip and the closed level were stepped over.
+
+Fix: the model bounds its own step ($bound_step) while the dip is larger
+than 1e-4, to a tenth of tau_onset (at least 1 ns, at most tau_step), and
+while the bias is more than 1e-4 from its target, to a tenth of the
+settling constant in force. The train of 100 us bursts then gave
+18.113 dB at ready against 18.113 dB with the 1 ns ceiling, and both
+trains still take about 2 s.
