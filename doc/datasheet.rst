@@ -172,8 +172,9 @@ Burst trains
 
 The envelope model runs trains too long for transistors. Each burst wakes
 the macro with the sequence above, holds a -25 dBm tone through it, and
-powers down. The model's parameters are the ones fitted at tt by the model
-bench (`make bursts`).
+powers down. The model's parameters are the ones that the model bench
+fitted at tt on the extracted blocks, and you can remake the table with
+`make bursts`, which names its run above the table.
 
 .. include:: bursts_table.rst
 
