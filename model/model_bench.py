@@ -218,6 +218,9 @@ def write_model_deck(folder, volts):
         "let v_in = v(in_swept)",
         "let v_out = v(out_swept)",
         "wrdata sweep.txt v_in v_out",
+        "* Gear's rule, because the trapezoidal rule cut the step to tens of",
+        "* femtoseconds once the bias had settled (design note \"Envelope model runs\")",
+        "option method=gear",
         f"tran 0.1n {MODEL_END:g} 0 0.1n",
         "let v_after = v(out_after)",
         "let v_before = v(out_before)",
@@ -258,8 +261,8 @@ def fit_currents(wake, steps):
 
 
 def write_model_card(folder, parameters, volts):
-    names = ("gain_db", "vsat", "smoothness", "tau", "tau_filter", "tau_down", "step", "tau_step",
-             "i_stages", "i_idle", "i_down")
+    names = ("gain_db", "vsat", "smoothness", "tau", "tau_filter", "tau_down", "closed_level", "step", "tau_step",
+             "tau_onset", "i_stages", "i_idle", "i_down")
     card = " ".join(f"{name}={parameters[name]:.6g}" for name in names)
     (folder / "model.inc").write_text(
         f".param vdd={volts:g}\n.model envelope gersa_envelope {card} threshold={volts / 2:g}\n"
@@ -344,13 +347,20 @@ def main():
     before = extract.read_columns(folder / "wake_before.txt", names)
     centres, gain_before = extract.gain_envelope(*toned(before))
     ready = RELEASE + events["before"]["ready"]
-    transistor_wake = extract.last_outside(centres, gain_before, settled_db, RELEASE)
+    wakes = {}
+    try:
+        wakes["transistor"] = extract.last_outside(centres, gain_before, settled_db, RELEASE)
+    except extract.ExtractionError as error:
+        print(f"model: no transistor wake time, {error}")
     transistor_ready_db = float(np.interp(ready, centres, gain_before)) - settled_db
     tail = centres >= centres[-1] - 20e-9
     tail_db = float(np.median(gain_before[tail]))
     with np.errstate(divide="ignore"):
         model_gain = 20 * np.log10(np.abs(wake["v_before"]) / (TONE_EMF / 2))
-    model_wake = extract.last_outside(model_time, model_gain, model_settled_db, RELEASE)
+    try:
+        wakes["model"] = extract.last_outside(model_time, model_gain, model_settled_db, RELEASE)
+    except extract.ExtractionError as error:
+        print(f"model: no model wake time, {error}")
     model_ready_gain = float(np.interp(ready, model_time, model_gain))
     model_ready_db = model_ready_gain - model_settled_db
 
@@ -373,15 +383,20 @@ def main():
     print(f"tau_follow_ns = {tau_follow * 1e9:.2f}")
     print(f"tau_ns = {parameters['tau'] * 1e9:.2f}")
     print(f"tau_filter_ns = {parameters['tau_filter'] * 1e9:.2f}")
+    print(f"closed_level = {parameters['closed_level']:.4f}")
     print(f"step_pct = {parameters['step'] * 100:.2f}")
+    print(f"tau_onset_ns = {parameters['tau_onset'] * 1e9:.2f}")
     print(f"tau_step_ns = {parameters['tau_step'] * 1e9:.2f}")
     print(f"tau_down_ns = {parameters['tau_down'] * 1e9:.2f}")
     print(f"stages_ma = {parameters['i_stages'] * 1e3:.3f}")
     print(f"idle_ma = {parameters['i_idle'] * 1e3:.3f}")
     print(f"down_ua = {parameters['i_down'] * 1e6:.3f}")
-    print(f"transistor_wake_ns = {(transistor_wake - RELEASE) * 1e9:.1f}")
-    print(f"model_wake_ns = {(model_wake - RELEASE) * 1e9:.1f}")
-    print(f"wake_error_ns = {abs(model_wake - transistor_wake) * 1e9:.1f}")
+
+    # Leave out a wake time that the record cannot give, so that its row fails unmeasured
+    for name, moment in wakes.items():
+        print(f"{name}_wake_ns = {(moment - RELEASE) * 1e9:.1f}")
+    if len(wakes) == 2:
+        print(f"wake_error_ns = {abs(wakes['model'] - wakes['transistor']) * 1e9:.1f}")
     print(f"transistor_ready_db = {transistor_ready_db:.3f}")
     print(f"model_ready_db = {model_ready_db:.3f}")
     print(f"ready_agreement_db = {abs(model_ready_db - transistor_ready_db):.3f}")
