@@ -63,10 +63,12 @@ First review
      - The settled envelope was taken from the end of the same run, only
        581 ns after the filter was released.
      - medium
-     - A second gersa_rf, held enabled, is the reference. The chain
-       script gives no value when the two differ by more than 0.2 dB
-       over the last 100 ns.
-     - chain (wake) at every corner.
+     - A second gersa_rf, held enabled, was the reference. Since case F4
+       the settled gain is the woken macro's own tail after a re-wake,
+       which must stay within 0.05 dB over 100 ns, and it is held within
+       1 dB of S21 on the same leads.
+     - chain and chain_before (wake, wake_before, chain_settled,
+       chain_before_settled) at every corner.
    * - R7
      - The gain budget left out the temperature coefficient of
        res_high_po and the model bins of a small core device.
@@ -173,20 +175,20 @@ reach. The table keeps each case with the run or test that now covers it.
        so the reference's gain rose 0.9 dB when the woken copy turned on,
        and a free time step added 0.27 dB.
      - high
-     - The reference copy has its own leads, and the chain transient
-       steps at 20 ps throughout. The README's paragraph on the chain gain
-       is corrected.
-     - chain at every corner.
+     - The reference copy had its own leads, and the chain transient
+       steps at 20 ps throughout. Since case F4 the chain benches hold
+       one copy of the macro and no reference copy.
+     - chain and chain_before at every corner.
    * - C3
      - A release just before a rising clock edge leaves the least settling
        time before ready, and gave 0.94 dB of gain error at ss_cold.
      - high
-     - The chain bench measures a release 1 ns after and one 2 ns before
-       a rising edge in one transient and prints the worse of each
-       figure. The bias path settles faster (design note "Bias settling
-       after stage_enable").
-     - chain (ready_error, ready_time, wake) at every corner, both
-       releases.
+     - The bias path settles faster (design note "Bias settling after
+       stage_enable"). A release 1 ns after a rising edge is measured by
+       chain and one 2 ns before by chain_before (case G1).
+     - chain (ready_error, ready_time, wake) and chain_before
+       (ready_error_before, ready_time_before, wake_before) at every
+       corner.
    * - C4
      - At ff, 1.98 V, 85 C with high passives the supply bench never woke
        under its 1 ns step ceiling.
