@@ -33,27 +33,17 @@ option klu method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5
 * a count flop miss its edge.
 tran 50p 2109.375n 0 50p
 
-let half = v(power_down)[0] / 2
-meas tran release when v(power_down)=$&half fall=1
-meas tran ready_at when v(ready)=$&half rise=1
-meas tran supply_active avg i(vsupply) from=600n to=1100n
-meas tran sequencer_active avg i(vmeter_sequencer) from=600n to=1100n
-meas tran stage1_active avg i(l.xrf.l1) from=600n to=1100n
-meas tran stage2_active avg i(l.xrf.l2) from=600n to=1100n
-meas tran supply_down avg i(vsupply) from=1600n to=2100n
-let ready_ns = (ready_at - release) * 1e9
-let active_ma = -supply_active * 1e3
-let stage1_ma = stage1_active * 1e3
-let stage2_ma = stage2_active * 1e3
-let sequencer_ua = sequencer_active * 1e6
-let bias_ma = active_ma - stage1_ma - stage2_ma - sequencer_ua * 1e-3
-let pd_ua = -supply_down * 1e6
-echo "ready_ns = $&ready_ns"
-echo "active_ma = $&active_ma"
-echo "stage1_ma = $&stage1_ma"
-echo "stage2_ma = $&stage2_ma"
-echo "bias_ma = $&bias_ma"
-echo "sequencer_ua = $&sequencer_ua"
-echo "pd_ua = $&pd_ua"
+* Write the waveforms for measure/supply.py. It takes the figures instead of
+* meas, because a failed meas keeps its old value and ready must have risen
+* before any current is judged.
+set wr_singlescale
+set wr_vecnames
+let i_supply = i(vsupply)
+let i_sequencer = i(vmeter_sequencer)
+let i_stage1 = i(l.xrf.l1)
+let i_stage2 = i(l.xrf.l2)
+let v_ready = v(ready)
+let v_power_down = v(power_down)
+wrdata supply.txt i_supply i_sequencer i_stage1 i_stage2 v_ready v_power_down
 .endc
 .end
