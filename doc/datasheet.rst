@@ -129,6 +129,52 @@ the crossings of these (slow and cold at nominal supply, fast and hot at
 low supply, passives against devices) are recorded in the document
 "Crossings and mismatch".
 
+Bias mirror error
+-----------------
+
+The bias has no trim, so each stage carries its designed ratio of iref
+(21.56 for the input stage, 59.30 for the driver) times one plus its
+mirror error. A positive error means more current than designed. The
+table gives each stage's error over ten fixed-seed mismatch samples of
+the mirror bench, on the extracted blocks with gersa_decap and the routes
+as schematic, at commit c87932e::
+
+   signoff sim signoff/gersa.toml mirror --corner tt --samples 10
+   signoff sim signoff/gersa.toml mirror --corner ss_cold --samples 10
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Corner
+     - Mean
+     - 3 sigma
+     - Least and greatest sample
+   * - Input stage (error1_pct)
+     - tt
+     - +14.2 %
+     - 29.2 %
+     - +4.5 % and +32.9 %
+   * - Driver (error2_pct)
+     - tt
+     - +6.0 %
+     - 18.7 %
+     - -5.6 % and +15.2 %
+   * - Input stage (error1_pct)
+     - ss_cold
+     - +11.4 %
+     - 35.7 %
+     - -0.5 % and +34.2 %
+   * - Driver (error2_pct)
+     - ss_cold
+     - +1.2 %
+     - 22.3 %
+     - -12.7 % and +12.1 %
+
+Sigma is the standard deviation of the ten samples. The row "Bias mirror
+error" in the table above is the input stage's, which has the wider
+spread.
+
 Wake-up
 -------
 
@@ -265,8 +311,9 @@ What was not run
 - gersa_decap is not drawn, and the routes between blocks carry estimated
   loads. The sequencer's routed netlist is simulated as transistors without
   its wiring parasitics.
-- Mismatch was run at tt only (ten samples in CI, 30 in the document
-  "Crossings and mismatch").
+- CI draws its ten mismatch samples at tt only. The mirror error above
+  was also drawn at ss_cold outside CI, and the document "Crossings and
+  mismatch" holds 30 samples.
 - S21 moves 0.7 to 1.0 dB over the supply range against a 0.5 dB design
   budget, and the bias output branch keeps 0.11 and 0.08 V over Vdsat at
   ss_cold and 1.62 V against a 0.15 V budget. Both are listed as open in
