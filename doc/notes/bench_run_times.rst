@@ -69,3 +69,77 @@ chain run took 37 to 39 minutes and each compression run about 27 minutes,
 close to the 40 minutes that both then allowed. The `minutes` column above
 is set from those CI times, with room for a loaded machine. That whole CI
 run took 63 minutes.
+
+Extracted core at ss_cold
+-------------------------
+
+Each time below is one run of
+`signoff sim signoff/gersa.toml BENCH --corner ss_cold -j 1` on the
+extracted blocks, with gersa_decap, the routes and the routed sequencer as
+schematic. The runs were made one after another on 22 December 2026 at
+commit c87932e or a later commit that changed only the datasheet, while
+five to seven other runs shared the eight cores. mirror drew the ten
+mismatch samples of its rows (`--samples 10`), and sparams ran without the
+samples of its mismatch rows (`--samples 0`). The compression row of
+gersa_drv's own configuration was run the same way with
+signoff/gersa_drv.toml, where only the driver is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time points
+     - Run time
+     - minutes
+   * - sparams
+     - 1
+     -
+     - 12 s
+     - 30 (default)
+   * - tempco
+     - 1
+     -
+     - 12 s
+     - 30 (default)
+   * - startup
+     - 1
+     -
+     - 14 s
+     - 30 (default)
+   * - mirror
+     - 10 samples
+     -
+     - 3.0 min
+     - 30 (default)
+   * - supply
+     - 1
+     - 43,130
+     - 7.1 min
+     - 40
+   * - model
+     - 1
+     - 55,050 in three transients
+     - 4.9 min
+     - 30
+   * - chain
+     - 1
+     - 87,431
+     - 35.2 min
+     - 90
+   * - compression, gersa_drv's configuration
+     - 1
+     - 216,008
+     - 13.5 min
+     - 60
+
+The supply bench also took 7.7 min at tt, and 6.8 min at ff_hot in
+gersa_mirror's configuration, where only the mirror is extracted.
+
+The chain, with the woken macro and the reference copy of gersa_rf,
+costs about 24 ms a time point. The model bench's transients of one
+gersa_rf, driven by the sequencer's outputs as sources, cost about 5 ms a
+point at the same 20 ps step. That leaves about 14 ms a point, close to
+60 %, to the routed sequencer's transistors. This is an estimate, because
+the model bench integrates with the trapezoidal rule and the chain with
+Gear's.
