@@ -127,6 +127,11 @@ signoff/gersa_drv.toml, where only the driver is extracted.
      - 87,431
      - 35.2 min
      - 90
+   * - compression
+     - 1
+     - 216,008
+     - 16.4 min
+     - 60
    * - compression, gersa_drv's configuration
      - 1
      - 216,008
