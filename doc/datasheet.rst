@@ -80,6 +80,8 @@ Operating conditions
      - 50 ohm
    * - Supply lead (design value)
      - 1 nH and 0.5 ohm to vdd, 0.1 nH and 0.05 ohm to ground
+   * - Ground lead inductance
+     - at most 0.2 nH
    * - Coils
      - Lin 5.8 nH, L1 5.6 nH, L2 4.5 nH, each with a Q of 10 at 2.44 GHz
 
@@ -90,8 +92,20 @@ The macro was designed and simulated with the supply lead above, and its
 gain depends on the ground impedance that you give it. About 0.8 dB of the
 typical gain comes from feedback through the 0.1 nH ground lead, because
 the output current returns through it (design note "Model gain and the
-shared ground lead"). Keep the ground connection at least as short as this,
-because a longer one raises the gain and lowers the stability margin.
+shared ground lead"). A longer ground lead raises the gain and lowers the
+stability margin.
+
+The ground lead was swept from 0 to 0.5 nH in steps of 0.1 nH with the
+sparams bench at all five corners, on the extracted blocks with gersa_decap
+and the routes as schematic (document "Ground lead sweep",
+`make ground-sweep` at commit e2758d0). Up to 0.2 nH, K stays above 1 and S21
+within 1 dB of its 0.1 nH figure at every corner, so 0.2 nH is the largest
+ground inductance that you can give the macro. At 0.2 nH the least K is
+1.41 and S21 is 0.94 dB above its 0.1 nH figure, both at ss_hot, and the
+worst in-band S11 is -7.4 dB, close to the -7 dB limit. At 0.3 nH K falls
+to 0.74 at ss_hot. The sweep has no point between 0.2 and 0.3 nH, so keep
+the ground lead near 0.1 nH where you can (design note "Ground lead
+inductance").
 
 Electrical characteristics
 --------------------------
@@ -114,6 +128,52 @@ ff_hot and ff_cold are fast devices with low passives at 1.98 V. Runs at
 the crossings of these (slow and cold at nominal supply, fast and hot at
 low supply, passives against devices) are recorded in the document
 "Crossings and mismatch".
+
+Bias mirror error
+-----------------
+
+The bias has no trim, so each stage carries its designed ratio of iref
+(21.56 for the input stage, 59.30 for the driver) times one plus its
+mirror error. A positive error means more current than designed. The
+table gives each stage's error over ten fixed-seed mismatch samples of
+the mirror bench, on the extracted blocks with gersa_decap and the routes
+as schematic, at commit c87932e::
+
+   signoff sim signoff/gersa.toml mirror --corner tt --samples 10
+   signoff sim signoff/gersa.toml mirror --corner ss_cold --samples 10
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Corner
+     - Mean
+     - 3 sigma
+     - Least and greatest sample
+   * - Input stage (error1_pct)
+     - tt
+     - +14.2 %
+     - 29.2 %
+     - +4.5 % and +32.9 %
+   * - Driver (error2_pct)
+     - tt
+     - +6.0 %
+     - 18.7 %
+     - -5.6 % and +15.2 %
+   * - Input stage (error1_pct)
+     - ss_cold
+     - +11.4 %
+     - 35.7 %
+     - -0.5 % and +34.2 %
+   * - Driver (error2_pct)
+     - ss_cold
+     - +1.2 %
+     - 22.3 %
+     - -12.7 % and +12.1 %
+
+Sigma is the standard deviation of the ten samples. The row "Bias mirror
+error" in the table above is the input stage's, which has the wider
+spread.
 
 Wake-up
 -------
@@ -253,8 +313,9 @@ What was not run
 - gersa_decap is not drawn, and the routes between blocks carry estimated
   loads. The sequencer's routed netlist is simulated as transistors without
   its wiring parasitics.
-- Mismatch was run at tt only (ten samples in CI, 30 in the document
-  "Crossings and mismatch").
+- CI draws its ten mismatch samples at tt only. The mirror error above
+  was also drawn at ss_cold outside CI, and the document "Crossings and
+  mismatch" holds 30 samples.
 - S21 moves 0.7 to 1.0 dB over the supply range against a 0.5 dB design
   budget, and the bias output branch keeps 0.11 and 0.08 V over Vdsat at
   ss_cold and 1.62 V against a 0.15 V budget. Both are listed as open in

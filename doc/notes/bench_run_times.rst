@@ -76,3 +76,97 @@ compression transient now steps at 20 ps and stops at its target. On the
 extracted core each chain run takes 11 to 14 minutes and each compression
 run 4 to 7 minutes (design notes "Chain bench and its settled reference"
 and "Compression ramp rate").
+
+Extracted core at ss_cold
+-------------------------
+
+Each time below is one run of
+`signoff sim signoff/gersa.toml BENCH --corner ss_cold -j 1` on the
+extracted blocks, with gersa_decap, the routes and the routed sequencer as
+schematic. The runs were made one after another on 22 December 2026 at
+commit c87932e or a later commit that changed only the datasheet, while
+five to seven other runs shared the eight cores. mirror drew the ten
+mismatch samples of its rows (`--samples 10`), and sparams ran without the
+samples of its mismatch rows (`--samples 0`). The compression row of
+gersa_drv's own configuration was run the same way with
+signoff/gersa_drv.toml, where only the driver is extracted. The chain,
+chain_before and compression rows give both the benches as they are now
+(runs at commit e862270 for chain and chain_before and 215a182 for
+compression, design notes "Chain bench and its settled reference" and
+"Compression ramp rate") and the benches before them (the same tree as
+the other runs, commit c87932e).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time points
+     - Run time
+     - minutes
+   * - sparams
+     - 1
+     -
+     - 12 s
+     - 30 (default)
+   * - tempco
+     - 1
+     -
+     - 12 s
+     - 30 (default)
+   * - startup
+     - 1
+     -
+     - 14 s
+     - 30 (default)
+   * - mirror
+     - 10 samples
+     -
+     - 3.0 min
+     - 30 (default)
+   * - supply
+     - 1
+     - 43,130
+     - 7.1 min
+     - 40
+   * - model
+     - 1
+     - 55,050 in three transients
+     - 4.9 min
+     - 30
+   * - chain, one copy that re-wakes
+     - 1
+     - 55,900
+     - 13.0 min
+     - 30
+   * - chain_before
+     - 1
+     - 55,905
+     - 12.8 min
+     - 30
+   * - chain with the reference copy, before
+     - 1
+     - 87,431
+     - 35.2 min
+     - 90
+   * - compression, stopping at its target at 20 ps
+     - 1
+     - 57,967
+     - 5.6 min
+     - 20
+   * - compression at 10 ps over the whole ramp, before
+     - 1
+     - 216,008
+     - 16.4 min
+     - 60
+   * - compression, gersa_drv's configuration, before
+     - 1
+     - 216,008
+     - 13.5 min
+     - 60
+
+The supply bench also took 7.7 min at tt, and 6.8 min at ff_hot in
+gersa_mirror's configuration, where only the mirror is extracted.
+
+The split of a chain time point between gersa_rf and the routed
+sequencer is measured in the design note "Cost of a chain time point".
