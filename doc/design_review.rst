@@ -356,3 +356,215 @@ met in runs, and E6 was worked through from the RTL and the SDC.
      - seq_bench (releases at both clock levels and 2 ns before an edge)
        and seq_flow (slack at slow and fast).
 
+Review of the drawn core
+------------------------
+
+The landed project was run from a clean clone and read as layout scripts,
+netlists, waveforms and measurement scripts, with extra runs of sparams on
+the extracted core over supply, temperature and mismatch. Cases F1 to F6,
+H1 and the bench part of G1, G3 and G5 are mended in the benches and the
+model. The layout cases L1 to L5, H2 and H3 are open. Each is a row of
+signoff/pending, which CI prints, and they are the next layout work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The model's gain check compared gersa_rf cut into two halves and
+       rejoined with gersa_rf's own S21, at a settled bias of exactly 1,
+       so a model with a wrong gain law would have passed.
+     - high
+     - The model bench simulates short transistor references of its own
+       at each corner and judges the model on the runs that it was not
+       fitted to. gain_error_db is the larger of the gaps to S21 and to
+       the transistors' settled gain in the transient (design note
+       "Model judged on the transistors").
+     - model (model_gain, model_wake, model_ready_agreement,
+       model_compression, model_ready_error) at every corner.
+       At commit 2f26ab8 on the extracted core, gain_error_db is 0.047 to
+       0.158 dB and model_ready_error at most 0.145 dB (design note
+       "Model judged on the transistors").
+   * - F2
+     - The model's wake-up read 234 against 205 ns at tt, 322 against
+       280 ns at ss_cold and 232 against 319 ns at ff_cold, and its
+       compression at -3 dBm 0.006 against 0.166 dB at tt.
+     - high
+     - The settling constants and the step that the opening of
+       fast_charge makes are fitted to the whole macro's wake-up with a
+       release 1 ns after a rising edge, and the Rapp curve to the whole
+       macro's amplitude steps. The model is judged on a release 2 ns
+       before an edge and on compression at -3 dBm output.
+     - model_wake (30 ns), model_ready_agreement (0.3 dB) and
+       model_compression (0.2 dB) at every corner. At commit 2f26ab8 the
+       model wakes in 174.7 against 174.8 ns at tt, 245.7 against
+       248.2 ns at ss_cold and 173.0 against 173.0 ns at ff_cold, and
+       compresses 0.057 against 0.111 dB at tt. The planted fault
+       tests/faults/settling_polarity.patch, which reads fast_charge with
+       the wrong polarity in the settling constant, fails model_wake
+       (183.5 ns at tt).
+   * - F3
+     - Every RF bench used a ground lead of 0.1 nH, and a macro placed on
+       more ground inductance had never been simulated.
+     - medium
+     - The ground inductance is the parameter ground_inductance of
+       benches/leads.inc, 0.1 nH in every row. `make ground-sweep` runs
+       sparams from 0 to 0.5 nH at every corner (design note "Ground lead
+       inductance").
+     - the table "Ground lead sweep", from make ground-sweep, and the
+       datasheet's largest ground inductance, 0.2 nH (make ground-sweep
+       at commit e2758d0).
+   * - F4
+     - The chain bench spent 36 % of its run on a first wake that it
+       never measured and carried a reference copy that moved by at most
+       0.01 dB. A corner took about 38 minutes on the extracted core, and
+       CI 65 to 77 minutes.
+     - medium
+     - chain and chain_before each simulate one macro that wakes, sleeps
+       for about 100 ns and wakes again, and only the re-wake is
+       measured. The settled reference is the macro's own tail, flat
+       within 0.05 dB for 100 ns, checked against S21 on the same leads
+       (design note "Chain bench and its settled reference"). The
+       compression transient stops once the output passes its target.
+     - chain and chain_before at every corner, with old and new figures
+       side by side in the design note "Chain bench and its settled
+       reference", and CI's printed time. At tt a chain run took
+       11.2 min at commit e862270 against 34.2 min for the bench with
+       the reference copy at 58aef8a, with the same ready time and the
+       wake within 1 ns.
+   * - F5
+     - measure/mirror.py kept the signed error of whichever stage was
+       worse in each sample, so the table printed -9.8 % while the input
+       stage ran +4.5 to +32.9 %.
+     - medium
+     - mirror prints error1_pct and error2_pct with a project row each,
+       and error_pct is the input stage's error in every sample.
+     - mirror and tests/test_mirror.py, with two stages erring in
+       opposite directions. At tt the input stage errs by +14.2 % mean
+       and 29.2 % 3 sigma and the driver by +6.0 % and 18.7 % (`signoff
+       sim signoff/gersa.toml mirror --samples 10`, commit c87932e).
+   * - F6
+     - The block current rows had only a maximum, and nothing in supply
+       checked that ready rose, so a macro that never woke passed them.
+     - low
+     - supply gives no figure when ready has not risen within 400 ns of
+       the release.
+     - supply and tests/test_supply.py. At tt the figures are those of
+       the bench before the change (7.540 mA active, 0.0209 uA in
+       power-down, commit c87932e).
+   * - L1
+     - Replica and core fingers are islands outside the RF fingers'
+       diffusion strips, which a netlist with sa = sb = 0 never sees.
+     - high
+     - Open. Each replica and core finger goes in a shared-diffusion strip
+       at the RF pitch with dummy gates.
+     - signoff/pending (unseen_by_extraction).
+   * - L2
+     - Gate fingers are fed from one end, about 16 ohm for the input stage
+       and 10 ohm for the driver by hand calculation.
+     - medium
+     - Open. Both ends fed through a gate bus, under 5 ohm a stage.
+     - signoff/pending (unseen_by_extraction).
+   * - L3
+     - The bias block is about 65 % empty, and R1's nets put about 7 % of
+       R1 in series metal by hand calculation.
+     - high
+     - Open. A two-dimensional common-centroid array beside the resistors,
+       and series metal under 0.5 % of R1.
+     - signoff/pending (unseen_by_extraction).
+   * - L4
+     - The driver's ground strap carries more than the kit's current
+       density at ff 85 C by hand calculation.
+     - medium
+     - Open. Straps sized for the ff 85 C current on two metals.
+     - signoff/pending (unseen_by_extraction).
+   * - L5
+     - The bias and mirror scripts hold channel routers and repeated
+       procedures.
+     - medium
+     - Open. One via, device and terminal procedure, each net wired with
+       its own straps.
+     - signoff/pending (unseen_by_extraction).
+   * - H1
+     - The open supply-sensitivity row gave figures of the schematic.
+     - low
+     - The row gives the extracted core's figures: 0.82 dB at tt, 0.90 dB
+       at ss_cold and 1.07 dB at ff_hot from 1.62 to 1.98 V.
+     - signoff/pending (supply_sensitivity), from `signoff sim
+       signoff/gersa.toml sparams --samples 0 --at vdd=1.62,1.8,1.98` at
+       commit c51fb7a.
+   * - H2
+     - S21 has one sigma of 0.90 dB at tt and 1.13 dB at ss_cold over ten
+       mismatch samples.
+     - medium
+     - Open. Larger replicas within the bias budget.
+     - signoff/pending (mismatch_s21_sigma), from `signoff sim
+       signoff/gersa.toml sparams --samples 10` at commit c51fb7a.
+   * - H3
+     - 20 of 26 rows are met only on the schematic, because gersa_decap
+       and gersa_seq have no layout.
+     - high
+     - Open. gersa_decap drawn with its own configuration, and the
+       sequencer's final GDS as its layout.
+     - signoff/pending (gersa_decap, gersa_seq_layout).
+
+Review of the plan after the drawn core
+---------------------------------------
+
+The changed plan was worked through against the specification. No limit
+changed. G1, G3 and G5 are met in the benches, and G2 and G4 belong to the
+later layout and tuning work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A chain that starts its measured release from power-down drops the
+       worst re-wake, with charge left on the DC blocks, bypasses and
+       start-up node after a short sleep.
+     - high
+     - Both releases are re-wakes after a sleep of about 100 ns, 1 ns
+       after a rising edge (chain) and 2 ns before one (chain_before),
+       and the settled reference comes from the same run.
+     - chain and chain_before (wake, wake_before, ready_error,
+       ready_error_before, ready_time, ready_time_before, chain_settled,
+       chain_before_settled) at every corner.
+   * - G2
+     - An S21 one sigma of 0.5 dB needs about 1.5 mA of bias and mirror.
+     - medium
+     - Open. A budget of 0.7 dB one sigma within 0.5 mA.
+     - signoff/pending (mismatch_s21_sigma).
+   * - G3
+     - A row at 0.5 nH of ground could not be met with one ground pin.
+     - medium
+     - The rows stay at 0.1 nH, and the sweep gives the largest ground
+       inductance that keeps K above 1 and S21 within 1 dB of its 0.1 nH
+       figure.
+     - make ground-sweep (table "Ground lead sweep") and the datasheet.
+   * - G4
+     - The gain steps contradicted the specification, which has no trim
+       and names a tuning bank on the output match as later work.
+     - high
+     - Open. The output tuning bank is the mode after every block is
+       drawn.
+     - Later work, after the layout cases.
+   * - G5
+     - The run time was planned on a guess that the sequencer took about
+       70 % of each chain time point.
+     - medium
+     - The split was measured first (design note "Cost of a chain time
+       point"). chain's two phases run as two benches side by side, and
+       the model is judged on short runs of its own.
+     - Each bench's time at ss_cold in the README, and CI's printed time
+       (README, section Results).
