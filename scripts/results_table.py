@@ -111,6 +111,17 @@ def figures(rows, values, abouts):
             typical = f"{number(records[0]['value'])}{unit}" if len(records) == 1 else ""
             where = row["where"]
         limit = row["limit"]
+
+        # Give a 3 sigma row as its mean and 3 sigma, from the two ends that signoff prints
+        if "3sigma" in row["where"]:
+            ends = sorted(float(record["value"]) for record in values.get(name, []))
+            if len(ends) != 2:
+                raise TableError(f"{name}: expected the two ends of mean and 3 sigma, found {len(ends)} values")
+            mean, spread = (ends[0] + ends[1]) / 2, (ends[1] - ends[0]) / 2
+            samples = re.search(r"of (\d+) samples", row["where"])
+            corner = row["where"].split(",")[0]
+            worst = f"mean {number(f'{mean:.4g}')}{unit}, 3 sigma {number(f'{spread:.4g}')}{unit}"
+            where = f"{corner}, {samples.group(1)} samples" if samples else corner
         table.append({
             "name": name,
             "about": re.sub(r"\s*\((transistors|model|layout|routed)[^)]*\)$", "", row["about"]),

@@ -88,3 +88,24 @@ def test_garbled_table_fails(tmp_path):
     run = make_run(tmp_path)
     (run / "spec" / "table.md").write_text("nothing here\n")
     assert run_script(tmp_path, run).returncode != 0
+
+
+def test_three_sigma_row_gives_mean_and_spread(tmp_path):
+    run = make_run(tmp_path)
+    (run / "spec" / "table.md").write_text(TABLE + "| Input stage mirror error, untrimmed, mean and 3 sigma "
+                                           "(transistors, reported) | no limit | -14.975 | % | tt, 3sigma of 10 "
+                                           "samples | -14.975 | 43.385 | measured (stretch) |\n")
+    (run / "spec" / "values.csv").write_text(VALUES + 'mirror_error_input,"tt, 3sigma of 10 samples",-14.975,%,configured\n'
+                                             'mirror_error_input,"tt, 3sigma of 10 samples",43.385,%,configured\n')
+    (tmp_path / "config.toml").write_text(CONFIG + """
+[[spec]]
+name = "mirror_error_input"
+figure = "mirror.error1_pct"
+about = "Input stage mirror error, untrimmed, mean and 3 sigma (transistors, reported)"
+""")
+    result = run_script(tmp_path, run)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    text = (tmp_path / "table.rst").read_text()
+    assert "mean 14.2 %, 3 sigma 29.18 % (tt, 10 samples)" in text
+    assert "-14.975" not in text
