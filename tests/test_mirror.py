@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import mirror
-from conftest import ROOT
+from conftest import ROOT, write_table
 
 RATIOS = {"stage1": 25, "stage2": 68.75}
 ARGUMENTS = ["--ratio1", "25", "--ratio2", "68.75"]
@@ -12,15 +12,6 @@ def currents(reference, stage1, stage2):
     time = np.linspace(0, 3e-6, 301)
     ones = np.ones_like(time)
     return {"time": time, "i_ref": reference * ones, "i_stage1": stage1 * ones, "i_stage2": stage2 * ones}
-
-
-def write_table(path, table):
-    names = list(table)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in np.column_stack([table[name] for name in names]):
-            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
-    return path
 
 
 def figures(text):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import supply
-from conftest import ROOT
+from conftest import ROOT, write_table
 
 VDD = 1.8
 RELEASE = 33.25e-9
@@ -30,15 +30,6 @@ def bench_table(ready_after=374e-9, ready_falls=1105e-9):
         "v_ready": ready,
         "v_power_down": power_down,
     }
-
-
-def write_table(path, table):
-    names = list(table)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in np.column_stack([table[name] for name in names]):
-            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
-    return path
 
 
 def test_known_averages():
