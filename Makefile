@@ -102,13 +102,14 @@ sim-tt: all
 	@for bench in $(BENCHES); do echo "== $$bench"; signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Sign off the macro and each drawn block, the block runs beside the macro's.
-# The macro takes every core, because the block runs finish in about half
-# its time and would leave two cores idle at its end.
+# The macro asks for more runs than there are cores, because signoff splits
+# them between its planted faults, which run last, and at -j 8 each model
+# fault ran its five corners two at a time.
 signoff: all
 	@mkdir -p build/logs
 	@status=0; \
 	label="extracted layout, make signoff at $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unversioned tree')$$(git diff --quiet HEAD 2>/dev/null || echo ' with changes')"; \
-	signoff run -j 8 $(CONFIG) > build/logs/$(notdir $(CONFIG)).log 2>&1 & macro=$$!; \
+	signoff run -j 12 $(CONFIG) > build/logs/$(notdir $(CONFIG)).log 2>&1 & macro=$$!; \
 	for config in $(BLOCK_CONFIGS); do \
 	    signoff run -j 2 $$config > build/logs/$$(basename $$config).log 2>&1 || status=1; \
 	    echo "== signoff run $$config"; cat build/logs/$$(basename $$config).log; \

@@ -204,21 +204,29 @@ the run above, signoff/gersa.toml ended SIGNOFF PASS with both planted
 faults of the model and the sequencer caught, and the four block
 configurations each ended SIGNOFF PASS.
 
-`make signoff` took 75 minutes for that run on this 8-core machine, which
-misses the 30-minute aim for the whole of CI. The chain bench was then
-one 1.73 us transient with a reference copy and ran about 38 minutes a
-corner. The chain and compression benches now take the times below, each
-timed as one `signoff sim signoff/gersa.toml BENCH --corner C -j 1` on the
-extracted core (chain benches at commit e862270, compression at 215a182)
-while six to nine ngspice runs shared the eight cores (design notes "Chain
-bench and its settled reference" and "Compression ramp rate"). `minutes`
-is each bench's limit in signoff/gersa.toml.
+Each bench's time at ss_cold is below, each run as one `signoff sim
+CONFIG BENCH --corner ss_cold -j 1` on the extracted core while five to
+nine other ngspice runs shared the eight cores (design note "Bench run
+times"). The chain benches ran at commit e862270, compression at 215a182,
+model at 2f26ab8, gersa_drv's compression at d231cb1 with one other run
+beside it, and the others at c87932e. `minutes` is each bench's limit in
+its configuration.
 
-| Bench | tt | ss_cold | Slowest corner | minutes |
+| Configuration | Bench | Runs in CI | Time at ss_cold | minutes |
 |---|---|---|---|---|
-| chain | 11.2 min | 13.0 min | 13.6 min (ss_hot) | 30 |
-| chain_before | 11.8 min | 12.8 min | 12.8 min (ss_cold) | 30 |
-| compression | 4.4 min | 5.6 min | 7.1 min (ff_cold) | 20 |
+| gersa | chain | every corner | 13.0 min | 30 |
+| gersa | chain_before | every corner | 12.8 min | 30 |
+| gersa | compression | every corner | 5.6 min | 20 |
+| gersa | model | every corner, and again for each of two planted faults | 4.9 min | 30 |
+| gersa | supply | tt and ff_hot | 7.1 min | 40 |
+| gersa | mirror | ten samples at tt | 3.0 min | 30 |
+| gersa | sparams | every corner, and ten samples at tt and ss_cold | 12 s a run | 30 |
+| gersa | startup | every corner | 14 s | 30 |
+| gersa | tempco | tt | 12 s | 30 |
+| gersa_drv | compression | every corner | 2.6 min | 60 |
+| gersa_mirror | supply | ff_hot | 6.8 min (at ff_hot) | 40 |
+
+@CI_TIME@
 
 ## Using it
 
