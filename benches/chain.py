@@ -53,7 +53,7 @@ def prepare(folder, release):
 
 def figures(table, s21):
     """Re-wake figures, S21 and the gap between the settled gain and S21."""
-    result = envelope.chain(table, release_after=[MEASURED_AFTER], rewake=True)
+    result = envelope.wake(table, release_after=MEASURED_AFTER, rewake=True)
     result["s21_db"] = s21
     result["settled_gap_db"] = abs(result["gain_db"] - s21)
     return result

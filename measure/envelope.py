@@ -206,49 +206,24 @@ def wake(table, source="v_source", woken="v_out", power_down="v_power_down", rea
     }
 
 
-WORST = {"gain_db": min, "wake_ns": max, "ready_ns": max, "ready_error_db": max,
-         "tail_spread_db": max, "clock_ripple_db": max}
-
-
-def chain(table, release_after=(0.0,), rewake=False):
-    """The worse of each figure over several releases, with each release's own figures."""
-    if not release_after:
-        raise MeasureError("no release to measure")
-    releases = [wake(table, release_after=after, rewake=rewake) for after in release_after]
-    result = {name: pick(figures[name] for figures in releases) for name, pick in WORST.items()}
-    if len(releases) > 1:
-        for number, figures in enumerate(releases, start=1):
-            for name, value in figures.items():
-                result[f"release{number}_{name}"] = value
-    return result
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["compression", "chain"])
+    parser.add_argument("kind", choices=["compression"])
     parser.add_argument("table", help="wrdata file with a header line")
-    parser.add_argument("--release-after", type=float, action="append",
-                        help="chain: measure the first release of power_down after this time, in s; "
-                             "give it once for each release")
-    parser.add_argument("--rewake", action="store_true",
-                        help="chain: an earlier wake must reach ready before each measured release")
     parser.add_argument("--stress", help="compression: wrdata file of device voltages, whose maxima up to "
                                          "the target output are printed in V")
     args = parser.parse_args(argv)
     try:
         print(f"envelope: reading {args.table}")
         table = read_table(args.table)
-        if args.kind == "compression":
-            result = compression(table)
-            if result.pop("expands"):
-                print("envelope: the gain expands at the target output")
-            until = result.pop("target_time") + WINDOW_CYCLES / CARRIER_HZ / 2
-            if args.stress:
-                print(f"envelope: reading {args.stress}")
-                for name, value in stress(read_table(args.stress), until).items():
-                    result[f"{name}_max_v"] = value
-        else:
-            result = chain(table, release_after=args.release_after or [0.0], rewake=args.rewake)
+        result = compression(table)
+        if result.pop("expands"):
+            print("envelope: the gain expands at the target output")
+        until = result.pop("target_time") + WINDOW_CYCLES / CARRIER_HZ / 2
+        if args.stress:
+            print(f"envelope: reading {args.stress}")
+            for name, value in stress(read_table(args.stress), until).items():
+                result[f"{name}_max_v"] = value
     except MeasureError as error:
         print(f"envelope: {error}", file=sys.stderr)
         return 1

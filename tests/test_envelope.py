@@ -96,7 +96,7 @@ def rewake_case(wake, first_ready=True):
 
 @pytest.mark.parametrize("wake", [150.0, 300.0])
 def test_chain_wake_time(wake):
-    result = envelope.chain(chain_case(wake))
+    result = envelope.wake(chain_case(wake))
     assert result["wake_ns"] == pytest.approx(wake, abs=2.0)
     assert result["ready_ns"] == pytest.approx(312.0, abs=0.5)
     assert result["gain_db"] == pytest.approx(20 * np.log10(2 * 0.2 / 0.03), abs=0.02)
@@ -104,14 +104,14 @@ def test_chain_wake_time(wake):
 
 @pytest.mark.parametrize("settled", [0.1, 0.2])
 def test_chain_gain_is_the_settled_tail(settled):
-    result = envelope.chain(chain_case(200.0, settled=settled))
+    result = envelope.wake(chain_case(200.0, settled=settled))
     assert result["gain_db"] == pytest.approx(20 * np.log10(2 * settled / 0.03), abs=0.02)
     assert result["wake_ns"] == pytest.approx(200.0, abs=2.0)
 
 
 def test_chain_ready_error_sign_and_size():
-    early = envelope.chain(chain_case(wake=350.0, tau_ns=30.0))
-    late = envelope.chain(chain_case(wake=150.0))
+    early = envelope.wake(chain_case(wake=350.0, tau_ns=30.0))
+    late = envelope.wake(chain_case(wake=150.0))
     assert early["ready_error_db"] > 1.0
     assert late["ready_error_db"] < 0.05
 
@@ -120,7 +120,7 @@ def test_chain_still_moving_at_the_end_fails():
     # with a 200 ns constant the gain still rises by about 0.2 dB over the last 100 ns
     case = chain_case(wake=500.0, tau_ns=200.0)
     with pytest.raises(envelope.MeasureError, match="still moves"):
-        envelope.chain(case)
+        envelope.wake(case)
 
 
 def clock_bumps(case, size_db, edge_ns=0.5, period_ns=31.25, width_ns=2.0):
@@ -131,7 +131,7 @@ def clock_bumps(case, size_db, edge_ns=0.5, period_ns=31.25, width_ns=2.0):
 
 
 def test_chain_clock_bumps_on_a_settled_tail_pass():
-    result = envelope.chain(clock_bumps(chain_case(wake=200.0), 0.04))
+    result = envelope.wake(clock_bumps(chain_case(wake=200.0), 0.04))
     assert result["clock_ripple_db"] == pytest.approx(0.04, abs=0.01)
     assert result["tail_spread_db"] < 0.01
     assert result["gain_db"] == pytest.approx(20 * np.log10(2 * 0.2 / 0.03), abs=0.02)
@@ -144,43 +144,38 @@ def test_chain_drift_under_clock_bumps_fails():
     drift_db = np.clip((time - 700e-9) / 200e-9, 0.0, None) * 0.15
     case["v_out"] = case["v_out"] * 10 ** (drift_db / 20)
     with pytest.raises(envelope.MeasureError, match="still moves"):
-        envelope.chain(clock_bumps(case, 0.04))
+        envelope.wake(clock_bumps(case, 0.04))
 
 
 def test_chain_never_reaching_the_band_fails():
     case = chain_case(wake=200.0)
     case["v_out"] = 0.001 * np.sin(2 * np.pi * F * case["time"])
     with pytest.raises(envelope.MeasureError, match="never outside the band"):
-        envelope.chain(case)
+        envelope.wake(case)
 
 
 def test_chain_dead_copy_fails():
     case = chain_case(wake=200.0)
     case["v_out"] = np.zeros_like(case["time"])
     with pytest.raises(envelope.MeasureError, match="no carrier"):
-        envelope.chain(case)
-
-
-def test_chain_from_file(tmp_path):
-    path = table_file(tmp_path / "chain.txt", chain_case(200.0))
-    assert envelope.main(["chain", str(path)]) == 0
+        envelope.wake(case)
 
 
 def test_chain_rewake_measures_the_second_release():
-    result = envelope.chain(rewake_case(250.0), release_after=[550e-9], rewake=True)
+    result = envelope.wake(rewake_case(250.0), release_after=550e-9, rewake=True)
     assert result["wake_ns"] == pytest.approx(250.0, abs=2.0)
     assert result["ready_ns"] == pytest.approx(312.0, abs=0.5)
 
 
 def test_chain_rewake_needs_an_earlier_ready():
     with pytest.raises(envelope.MeasureError, match="no earlier wake"):
-        envelope.chain(rewake_case(250.0, first_ready=False), release_after=[550e-9], rewake=True)
+        envelope.wake(rewake_case(250.0, first_ready=False), release_after=550e-9, rewake=True)
 
 
 def test_chain_release_after_skips_first_release():
     case = chain_case(wake=200.0, release_ns=500.0, end_ns=1100.0)
     case["v_power_down"] = np.where((case["time"] > 50e-9) & (case["time"] < 150e-9), 0.0, case["v_power_down"])
-    result = envelope.chain(case, release_after=[300e-9])
+    result = envelope.wake(case, release_after=300e-9)
     assert result["wake_ns"] == pytest.approx(200.0, abs=2.0)
 
 
@@ -200,21 +195,9 @@ def two_release_case(first_wake, second_wake, first_ready=375.0, second_ready=34
     return case
 
 
-@pytest.mark.parametrize("first, second", [(150.0, 300.0), (300.0, 150.0)])
-def test_chain_worse_of_two_releases(first, second):
-    result = envelope.chain(two_release_case(first, second), release_after=[50e-9, 950e-9])
-    assert result["wake_ns"] == pytest.approx(300.0, abs=2.0)
-    assert result["release1_wake_ns"] == pytest.approx(first, abs=2.0)
-    assert result["release2_wake_ns"] == pytest.approx(second, abs=2.0)
-    assert result["ready_ns"] == pytest.approx(375.0, abs=0.5)
-    slow, fast = ("release1", "release2") if first > second else ("release2", "release1")
-    assert result[f"{slow}_ready_error_db"] > result[f"{fast}_ready_error_db"] + 0.05
-    assert result["ready_error_db"] == pytest.approx(result[f"{slow}_ready_error_db"])
-
-
 def test_chain_window_ends_at_the_next_power_down():
     # the first copy collapses at 880 ns; judged past its window it would never settle
-    result = envelope.chain(two_release_case(150.0, 150.0), release_after=[50e-9])
+    result = envelope.wake(two_release_case(150.0, 150.0), release_after=50e-9)
     assert result["wake_ns"] == pytest.approx(150.0, abs=2.0)
 
 
@@ -222,15 +205,7 @@ def test_chain_ready_after_power_down_fails():
     case = two_release_case(150.0, 150.0, first_ready=850.0)
     case["v_ready"] = np.where((case["time"] > 870e-9) & (case["time"] < 1100e-9), 0.0, case["v_ready"])
     with pytest.raises(envelope.MeasureError, match="ready does not rise"):
-        envelope.chain(case, release_after=[50e-9])
-
-
-def test_chain_command_line_takes_two_releases(tmp_path, capsys):
-    path = table_file(tmp_path / "two.txt", two_release_case(150.0, 300.0))
-    assert envelope.main(["chain", str(path), "--release-after", "50e-9", "--release-after", "950e-9"]) == 0
-    printed = capsys.readouterr().out
-    assert "release2_wake_ns" in printed
-    assert "wake_ns = 3" in printed
+        envelope.wake(case, release_after=50e-9)
 
 
 def test_read_table_round_trip(tmp_path):
@@ -240,21 +215,28 @@ def test_read_table_round_trip(tmp_path):
 
 
 def test_missing_table_fails(tmp_path, capsys):
-    assert envelope.main(["chain", str(tmp_path / "none.txt")]) == 1
+    assert envelope.main(["compression", str(tmp_path / "none.txt")]) == 1
     assert "no such file" in capsys.readouterr().err
 
 
 def test_truncated_table_fails(capsys):
     case = Path(__file__).parent / "cases" / "truncated_chain.txt"
-    assert envelope.main(["chain", str(case)]) == 1
+    assert envelope.main(["compression", str(case)]) == 1
     assert "envelope:" in capsys.readouterr().err
 
 
 def test_missing_vector_fails(tmp_path, capsys):
     case = chain_case(wake=200.0)
+    del case["v_out"]
+    assert envelope.main(["compression", str(table_file(tmp_path / "c.txt", case))]) == 1
+    assert "no vector v_out" in capsys.readouterr().err
+
+
+def test_wake_missing_vector_fails():
+    case = chain_case(wake=200.0)
     del case["v_ready"]
-    assert envelope.main(["chain", str(table_file(tmp_path / "c.txt", case))]) == 1
-    assert "no vector v_ready" in capsys.readouterr().err
+    with pytest.raises(envelope.MeasureError, match="no vector v_ready"):
+        envelope.wake(case)
 
 
 def test_chain_tone_starting_before_the_release():
@@ -262,7 +244,7 @@ def test_chain_tone_starting_before_the_release():
     silent = case["time"] < 250e-9
     for name in ("v_source", "v_out"):
         case[name] = np.where(silent, 0.0, case[name])
-    result = envelope.chain(case)
+    result = envelope.wake(case)
     assert result["wake_ns"] == pytest.approx(200.0, abs=2.0)
 
 
