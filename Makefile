@@ -19,12 +19,12 @@ XSCHEM_HOME := $(CURDIR)/build/home
 GROUND_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 GROUND_INDUCTANCES := 0,0.1n,0.2n,0.3n,0.4n,0.5n
 
-.PHONY: all netlists sequencer layout model bursts plots test seq-bench sim-tt signoff check crossings mismatch ground-sweep clean
+.PHONY: all netlists sequencer layout model step-bound bursts plots test seq-bench sim-tt signoff check crossings mismatch ground-sweep clean
 
 DRAWN := gersa_bias gersa_mirror gersa_lna gersa_drv
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 
-all: netlists sequencer layout model
+all: netlists sequencer layout model step-bound
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -46,6 +46,13 @@ model: build/model/gersa_envelope.osdi
 
 build/model/gersa_envelope.osdi: model/gersa_envelope.va
 	@mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@
+
+# Compile the chain benches' step bound
+step-bound: build/bench/step_bound.osdi
+
+build/bench/step_bound.osdi: benches/step_bound.va
+	@mkdir -p build/bench
 	openvaf --target_cpu generic $< -o $@
 
 # Run burst trains on the model fitted at the typical corner, outside CI

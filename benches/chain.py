@@ -8,6 +8,8 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
@@ -20,6 +22,10 @@ RELEASES = {"after": 532.75e-9, "before": 529.75e-9}
 
 # The first wake reaches ready and sleeps before this time
 MEASURED_AFTER = 500e-9
+
+# The tone starts this long before the re-wake, and from then on the step is at most 20 ps
+CARRIER_LEAD = 60e-9
+CARRIER_STEP = 20e-12
 
 CELLS = ("gersa_bias", "gersa_mirror", "gersa_lna", "gersa_drv", "gersa_decap", "gersa_seq")
 
@@ -45,14 +51,29 @@ def prepare(folder, release):
         f".include {ROOT / 'spice' / 'gersa.spice'}",
     ]
     (folder / "corner.inc").write_text("\n".join(lines) + "\n")
-    (folder / "release.inc").write_text(f".param rewake={RELEASES[release]:.6e}\n")
+    rewake = RELEASES[release]
+    (folder / "release.inc").write_text(f".param rewake={rewake:.6e}\n"
+                                        f".param carrier_on={rewake - CARRIER_LEAD:.6e}\n")
     for source in (ROOT / "benches" / "chain.sp", ROOT / "benches" / "leads.inc",
                    ROOT / "benches" / "enabled.inc", ROOT / "model" / "whole.sp"):
         shutil.copy(source, folder / source.name)
 
 
-def figures(table, s21):
+def check_step(table, carrier_on):
+    """The transient must hold its step to 20 ps from the tone's start to the end."""
+    time = envelope.column(table, "time")
+    steps = np.diff(time[time >= carrier_on])
+    if steps.size == 0:
+        raise envelope.MeasureError(f"the record ends before the tone starts at {carrier_on * 1e9:.2f} ns")
+    if steps.max() > CARRIER_STEP * (1 + 1e-6):
+        at = time[time >= carrier_on][np.argmax(steps)]
+        raise envelope.MeasureError(f"the transient steps {steps.max() * 1e12:.1f} ps at {at * 1e9:.2f} ns "
+                                    f"while the carrier runs, over {CARRIER_STEP * 1e12:.0f} ps")
+
+
+def figures(table, s21, release):
     """Re-wake figures, S21 and the gap between the settled gain and S21."""
+    check_step(table, RELEASES[release] - CARRIER_LEAD)
     result = envelope.wake(table, release_after=MEASURED_AFTER, rewake=True)
     result["s21_db"] = s21
     result["settled_gap_db"] = abs(result["gain_db"] - s21)
@@ -73,13 +94,13 @@ def main():
     prepare(folder, arguments.release)
 
     # Simulate S21 and the wake
-    model_bench.run_deck("whole.sp", folder, ["whole.s2p"])
-    model_bench.run_deck("chain.sp", folder, ["chain.txt"])
+    model_bench.run_deck("whole.sp", folder, ["whole.s2p"], bench="chain")
+    model_bench.run_deck("chain.sp", folder, ["chain.txt"], bench="chain")
 
     # Measure the re-wake
     print(f"chain: reading {folder / 'chain.txt'}", flush=True)
     s21 = extract.s21_db(extract.read_network(folder / "whole.s2p"))
-    result = figures(envelope.read_table(folder / "chain.txt"), s21)
+    result = figures(envelope.read_table(folder / "chain.txt"), s21, arguments.release)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

@@ -13,12 +13,17 @@ vpower_down power_down_drive 0 pwl(0 {vdd} 32.25n {vdd} 33.25n 0 427.5n 0 428.5n
 + {rewake-0.5e-9} {vdd} {rewake+0.5e-9} 0)
 rpower_down power_down_drive power_down 100
 
-* -25 dBm tone throughout
-vsource source_emf 0 sin(0 35.57m 2.44g)
+* -25 dBm tone from carrier_on (release.inc), shortly before the re-wake,
+* since the first wake is not measured
+vsource source_emf 0 sin(0 35.57m 2.44g {carrier_on})
 rsource source_emf rf_in 50
 rload rf_out 0 50
 
 xdut rf_in rf_out vdd vss clk power_down ready gersa
+
+* Step at 20 ps from 5 ns before the tone, at 50 ps for the clock before it
+.model carrier_step step_bound fine_step=20p coarse_step=50p
+nstep 0 carrier_step fine_from={carrier_on - 5n}
 
 .save v(source_emf) v(rf_out) v(power_down) v(ready) v(supply)
 + v(xdut.fast_charge) v(xdut.stage_enable)
@@ -36,9 +41,7 @@ set wr_vecnames
 * 10 uV.
 option klu method=gear rshunt=1e12 abstol=1e-10 vntol=1e-5
 
-* The 20 ps ceiling holds while the carrier runs, and so also covers the
-* 50 ps that the sequencer's clock needs.
-tran 20p 1109.375n 0 20p
+tran 20p 1109.375n 0 50p
 let v_source = v(source_emf)
 let v_out = v(rf_out)
 let v_power_down = v(power_down)

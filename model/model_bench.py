@@ -52,11 +52,11 @@ def environment(name):
     return value
 
 
-def run_deck(name, folder, outputs):
+def run_deck(name, folder, outputs, bench="model"):
     """Run one deck in batch mode, insist on the files that it writes and report its time."""
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    print(f"model: running {name}", flush=True)
+    print(f"{bench}: running {name}", flush=True)
     started = clock.monotonic()
     with open(folder / f"{Path(name).stem}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -70,7 +70,7 @@ def run_deck(name, folder, outputs):
     for output in outputs:
         if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
             raise extract.ExtractionError(f"{name} wrote no {output}")
-    print(f"model: {name} ran in {seconds:.1f} s", flush=True)
+    print(f"{bench}: {name} ran in {seconds:.1f} s", flush=True)
     return seconds
 
 

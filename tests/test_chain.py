@@ -36,7 +36,7 @@ def bench_case(release="after", level=SETTLED, tau_ns=40.0, wake_ns=250.0, first
 @pytest.mark.parametrize("release", sorted(chain.RELEASES))
 def test_rewake_figures(release):
     print(f"re-wake {release} the edge")
-    result = chain.figures(bench_case(release), SETTLED_DB)
+    result = chain.figures(bench_case(release), SETTLED_DB, release)
     assert result["wake_ns"] == pytest.approx(250.0, abs=2.0)
     assert result["ready_ns"] == pytest.approx(312.0, abs=0.5)
     assert result["gain_db"] == pytest.approx(SETTLED_DB, abs=0.02)
@@ -45,19 +45,19 @@ def test_rewake_figures(release):
 
 def test_wrong_settled_level_shows_in_the_gap():
     # a bias that stops short: flat tail, 2 dB low against S21
-    result = chain.figures(bench_case(level=SETTLED * 10 ** (-2 / 20)), SETTLED_DB)
+    result = chain.figures(bench_case(level=SETTLED * 10 ** (-2 / 20)), SETTLED_DB, "after")
     assert result["settled_gap_db"] == pytest.approx(2.0, abs=0.02)
     assert result["settled_gap_db"] > 1.0
 
 
 def test_copy_still_moving_at_the_end_gives_no_figure():
     with pytest.raises(envelope.MeasureError, match="still moves"):
-        chain.figures(bench_case(tau_ns=200.0, wake_ns=450.0), SETTLED_DB)
+        chain.figures(bench_case(tau_ns=200.0, wake_ns=450.0), SETTLED_DB, "after")
 
 
 def test_no_ready_before_the_rewake_gives_no_figure():
     with pytest.raises(envelope.MeasureError, match="no earlier wake"):
-        chain.figures(bench_case(first_ready=False), SETTLED_DB)
+        chain.figures(bench_case(first_ready=False), SETTLED_DB, "after")
 
 
 def test_rewake_is_the_measured_release():
@@ -66,4 +66,37 @@ def test_rewake_is_the_measured_release():
     time = case["time"]
     first = (time > 60e-9) & (time < 428e-9)
     case["v_out"] = np.where(first, SETTLED / 4 * np.sin(2 * np.pi * F * time), case["v_out"])
-    assert chain.figures(case, SETTLED_DB)["wake_ns"] == pytest.approx(250.0, abs=2.0)
+    assert chain.figures(case, SETTLED_DB, "after")["wake_ns"] == pytest.approx(250.0, abs=2.0)
+
+
+def resampled(case, time):
+    """The same waveforms on other time points."""
+    return {name: np.interp(time, case["time"], values) if name != "time" else time
+            for name, values in case.items()}
+
+
+def test_coarse_step_before_the_tone_is_kept():
+    # 50 ps up to 5 ns before the tone, 20 ps from there on
+    carrier_on = chain.RELEASES["after"] - chain.CARRIER_LEAD
+    time = np.concatenate((np.arange(0, carrier_on - 5e-9, 50e-12), np.arange(carrier_on - 5e-9, 1109.375e-9, 20e-12)))
+    print(f"{time.size} time points")
+    result = chain.figures(resampled(bench_case(), time), SETTLED_DB, "after")
+    assert result["wake_ns"] == pytest.approx(250.0, abs=2.0)
+
+
+@pytest.mark.parametrize("release", sorted(chain.RELEASES))
+def test_coarse_step_under_the_tone_gives_no_figure(release):
+    # one 30 ps step 40 ns after the tone starts, and a 50 ps step at the end
+    carrier_on = chain.RELEASES[release] - chain.CARRIER_LEAD
+    for where in (carrier_on + 40e-9, 1109.375e-9 - 50e-12):
+        time = np.arange(0, 1109.375e-9 + 1e-15, 10e-12)
+        time = time[(time <= where) | (time >= where + 25e-12)]
+        with pytest.raises(envelope.MeasureError, match="steps"):
+            chain.figures(resampled(bench_case(release), time), SETTLED_DB, release)
+
+
+def test_record_ending_before_the_tone_gives_no_figure():
+    case = bench_case()
+    short = case["time"] < 400e-9
+    with pytest.raises(envelope.MeasureError, match="ends before the tone"):
+        chain.figures({name: values[short] for name, values in case.items()}, SETTLED_DB, "after")
