@@ -176,8 +176,9 @@ reach. The table keeps each case with the run or test that now covers it.
        and a free time step added 0.27 dB.
      - high
      - The reference copy had its own leads, and the chain transient
-       steps at 20 ps throughout. Since case F4 the chain benches hold
-       one copy of the macro and no reference copy.
+       stepped at 20 ps throughout. Since case F4 the chain benches hold
+       one copy of the macro and no reference copy, and step at 20 ps
+       while the carrier runs.
      - chain and chain_before at every corner.
    * - C3
      - A release just before a rising clock edge leaves the least settling
@@ -407,7 +408,9 @@ signoff/pending, which CI prints, and they are the next layout work.
        compresses 0.057 against 0.111 dB at tt. The planted fault
        tests/faults/settling_polarity.patch, which reads fast_charge with
        the wrong polarity in the settling constant, fails model_wake
-       (183.5 ns at tt).
+       (183.5 ns at tt). In CI it aims at sequencer_bench, which it also
+       fails (5 of 927 checks) and which runs in seconds (design note
+       "Model judged on the transistors").
    * - F3
      - Every RF bench used a ground lead of 0.1 nH, and a macro placed on
        more ground inductance had never been simulated.
@@ -436,7 +439,10 @@ signoff/pending, which CI prints, and they are the next layout work.
        reference", and CI's printed time. At tt a chain run took
        11.2 min at commit e862270 against 34.2 min for the bench with
        the reference copy at 58aef8a, with the same ready time and the
-       wake within 1 ns.
+       wake within 1 ns. The first wake now runs without the carrier at a
+       50 ps step, which takes 21 % off each run and moves the wake by at
+       most 0.41 ns and the ready error by at most 0.014 dB at tt and
+       ss_cold (section Carrier only for the re-wake of that note).
    * - F5
      - measure/mirror.py kept the signed error of whichever stage was
        worse in each sample, so the table printed -9.8 % while the input
@@ -564,7 +570,10 @@ later layout and tuning work.
        70 % of each chain time point.
      - medium
      - The split was measured first (design note "Cost of a chain time
-       point"). chain's two phases run as two benches side by side, and
-       the model is judged on short runs of its own.
+       point"). chain's two phases run as two benches side by side, each
+       with the carrier only for its re-wake, and the model is judged on
+       short runs of its own. Only the filter capacitor fault reruns the
+       model bench, and the model's own planted slip aims at the
+       sequencer's bench.
      - Each bench's time at ss_cold in the README, and CI's printed time
        (README, section Results).

@@ -91,10 +91,13 @@ samples of its mismatch rows (`--samples 0`). The compression row of
 gersa_drv's own configuration was run the same way with
 signoff/gersa_drv.toml, where only the driver is extracted. The chain,
 chain_before and compression rows give both the benches as they are now
-(runs at commit e862270 for chain and chain_before and 215a182 for
-compression, design notes "Chain bench and its settled reference" and
-"Compression ramp rate") and the benches before them (the same tree as
-the other runs, commit c87932e).
+(runs with the benches of commit 0542807 for chain and chain_before,
+on 23 December 2026 with seven other chain runs beside them, and at
+215a182 for compression, design notes "Chain bench and its settled
+reference" and "Compression ramp rate") and the benches before them
+(chain and chain_before with the carrier throughout at commit e862270,
+and the reference copy and compression at 10 ps in the same tree as the
+other runs, commit c87932e).
 
 .. list-table::
    :header-rows: 1
@@ -134,12 +137,22 @@ the other runs, commit c87932e).
      - 55,050 in three transients
      - 4.9 min
      - 30
-   * - chain, one copy that re-wakes
+   * - chain, carrier only for the re-wake
+     - 1
+     - 41,919
+     - 11.7 min
+     - 30
+   * - chain_before, carrier only for the re-wake
+     - 1
+     - 42,011
+     - 11.9 min
+     - 30
+   * - chain, one copy that re-wakes, carrier throughout, before
      - 1
      - 55,900
      - 13.0 min
      - 30
-   * - chain_before
+   * - chain_before, carrier throughout, before
      - 1
      - 55,905
      - 12.8 min

@@ -30,9 +30,128 @@ ready has risen before the measured release. The run ends on a clock
 breakpoint, because the step once collapsed at the last point of a run
 that ended between clock edges.
 
-The step is held at 20 ps throughout, because the carrier runs
-throughout, so the length of the run sets its cost (design note "Cost of a
-chain time point").
+The first wake is not measured, so it runs without the carrier, and the
+tone starts 60 ns before the measured release. Until 5 ns before the tone
+the step is held to 50 ps for the clock, and from then on to 20 ps for the
+carrier (section Carrier only for the re-wake).
+
+Carrier only for the re-wake
+----------------------------
+
+ngspice holds one step ceiling over a whole transient, so the deck sets
+the clock's 50 ps on the tran line and lowers it to 20 ps from 5 ns before
+the tone with a device of its own, benches/step_bound.va, compiled by
+`make` and loaded with the envelope model. It connects to ground, carries
+no current and bounds the step through $bound_step. chain.py writes the
+tone's start beside the release time, and gives no figure if any step of
+the record after the tone's start is longer than 20 ps.
+
+The runs below are `signoff sim signoff/gersa.toml BENCH --corner C -j 1`
+on the extracted core, the bench with the carrier throughout at commit
+c2962b7 and the bench with the carrier only for the re-wake in a working
+tree whose benches are those of commit 0542807, all eight started
+together on the eight cores on 23 December 2026. The wall time is that of the whole command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Carrier
+     - Time points
+     - gain_db
+     - wake_ns
+     - ready_ns
+     - ready_error_db
+     - settled_gap_db
+     - Wall time
+   * - chain
+     - tt
+     - throughout
+     - 55,900
+     - 17.562
+     - 204.5
+     - 374.6
+     - 0.046
+     - 0.577
+     - 896 s
+   * -
+     -
+     - re-wake only
+     - 41,943
+     - 17.562
+     - 204.9
+     - 374.6
+     - 0.032
+     - 0.577
+     - 710 s
+   * - chain_before
+     - tt
+     - throughout
+     - 55,906
+     - 17.561
+     - 176.4
+     - 346.4
+     - 0.041
+     - 0.579
+     - 900 s
+   * -
+     -
+     - re-wake only
+     - 42,035
+     - 17.561
+     - 176.4
+     - 346.4
+     - 0.029
+     - 0.579
+     - 719 s
+   * - chain
+     - ss_cold
+     - throughout
+     - 55,900
+     - 17.156
+     - 279.9
+     - 375.1
+     - 0.130
+     - 0.710
+     - 922 s
+   * -
+     -
+     - re-wake only
+     - 41,919
+     - 17.155
+     - 279.9
+     - 375.1
+     - 0.137
+     - 0.710
+     - 702 s
+   * - chain_before
+     - ss_cold
+     - throughout
+     - 55,905
+     - 17.155
+     - 252.6
+     - 346.8
+     - 0.141
+     - 0.710
+     - 912 s
+   * -
+     -
+     - re-wake only
+     - 42,011
+     - 17.155
+     - 253.0
+     - 346.8
+     - 0.140
+     - 0.710
+     - 715 s
+
+The wake times move by at most 0.41 ns, one carrier cycle, which is the
+spacing of the envelope windows, and the ready errors by at most
+0.014 dB. The ready times and the settled gains are the same to 0.002 ns
+and 0.0001 dB. The run has 25 % fewer time points and takes 21 % less
+time, because the points under the carrier need more Newton iterations
+than those of the first wake.
 
 Settled reference
 -----------------

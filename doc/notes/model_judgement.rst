@@ -181,3 +181,13 @@ Under the filter capacitor fault the transistors' envelope is still more
 than 1 dB below its settled gain when the record ends, so the bench gives
 no transistor wake time and model_wake fails unmeasured. The bench still
 prints every other figure, so that model_ready_error fails on its value.
+
+The model bench reruns at every corner for each fault that aims at one of
+its rows, about 25 core-minutes a fault in CI. So only the filter
+capacitor fault, the circuit fault that must move a figure of the model,
+aims at it. The settling polarity fault aims at sequencer_bench, the
+cheapest row that it fails, because the sequencer's bench runs the model
+once with the card fitted at tt. On a copy of commit c2962b7 with the
+patch applied and the model rebuilt, tb/run.sh ran in 20 s and failed 5
+of 927 checks: at each of the five ready edges the model's gain is
+16.70 dB against 18.16 dB settled.

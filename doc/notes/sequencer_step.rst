@@ -14,8 +14,9 @@ the same netlist.
 
 Fix: every transient that simulates the sequencer's cells holds its step
 to 50 ps while the clock runs. The supply bench steps at 50 ps throughout.
-The chain bench steps at 20 ps throughout, because its carrier needs that
-and the clock is then covered too. The supply bench also prints ready_ns,
+The chain benches step at 50 ps through their first wake, which runs
+without the carrier, and at 20 ps from shortly before the tone, which
+covers the clock too. The supply bench also prints ready_ns,
 so a sequence that fails to finish now voids the run instead of giving a
 low active current.
 

@@ -185,7 +185,9 @@ From extracted layout, make signoff at d132e74.
 The chain and chain_before benches each wake one macro, let it sleep for
 about 100 ns and wake it again, and measure only the re-wake: chain with
 the release 1 ns after a rising clock edge, chain_before with the release
-2 ns before one. The settled gain is the macro's own gain over the last
+2 ns before one. The tone starts 60 ns before the measured release, so
+the first wake steps at the clock's 50 ps and only the re-wake at the
+carrier's 20 ps. The settled gain is the macro's own gain over the last
 100 ns of the run, whose mean over one clock period must stay within
 0.05 dB there, and each bench also
 runs S21 of gersa_rf held enabled on the same leads and prints the gap
@@ -218,7 +220,8 @@ configurations each ended SIGNOFF PASS.
 Each bench's time at ss_cold is below, each run as one `signoff sim
 CONFIG BENCH --corner ss_cold -j 1` on the extracted core while five to
 nine other ngspice runs shared the eight cores (design note "Bench run
-times"). The chain benches ran at commit e862270, compression at 215a182,
+times"). The chain benches ran with the benches of commit 0542807 (design
+note "Chain bench and its settled reference"), compression at 215a182,
 model at 2f26ab8, gersa_drv's compression at d231cb1 with one other run
 beside it, and the others at c87932e. The block configurations of
 gersa_bias and gersa_lna run startup and sparams, which take seconds. `minutes` is each bench's limit in
@@ -226,10 +229,10 @@ its configuration.
 
 | Configuration | Bench | Runs in CI | Time at ss_cold | minutes |
 |---|---|---|---|---|
-| gersa | chain | every corner | 13.0 min | 30 |
-| gersa | chain_before | every corner | 12.8 min | 30 |
+| gersa | chain | every corner | 11.7 min | 30 |
+| gersa | chain_before | every corner | 11.9 min | 30 |
 | gersa | compression | every corner | 5.6 min | 20 |
-| gersa | model | every corner, and again for each of two planted faults | 4.5 min | 30 |
+| gersa | model | every corner, and again for the filter-capacitor fault | 4.5 min | 30 |
 | gersa | supply | tt and ff_hot | 7.1 min | 40 |
 | gersa | mirror | ten samples at tt | 3.0 min | 30 |
 | gersa | sparams | every corner, and ten samples at tt | 12 s a run | 30 |
