@@ -28,7 +28,7 @@ all: netlists sequencer layout model step-bound
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
-sequencer: build/seq/gersa_seq.spice
+sequencer: build/seq/gersa_seq.spice build/seq/layout/gersa_seq.mag
 
 layout: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).tcl),build/layout/$(cell).gds))
 
@@ -85,6 +85,14 @@ $(FLOW_RESULTS)/6_final.v: rtl/gersa_seq.sv flow/config.mk flow/gersa_seq.sdc
 build/seq/gersa_seq.spice: $(FLOW_RESULTS)/6_final.v scripts/verilog_to_spice.py
 	@mkdir -p build/seq
 	$(PYTHON) scripts/verilog_to_spice.py --ports "clk power_down fast_charge stage_enable ready" $< $(CELL_SPICE) $@
+
+# Read the routed sequencer's final GDS into Magic cells, its layout for signoff
+build/seq/layout/gersa_seq.mag: $(FLOW_RESULTS)/6_final.v flow/read_layout.tcl
+	rm -rf build/seq/layout
+	@mkdir -p build/seq/layout
+	cd build/seq/layout && SEQ_GDS=$(CURDIR)/$(FLOW_RESULTS)/6_final.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/flow/read_layout.tcl </dev/null > read.log 2>&1 || { tail -20 read.log; exit 1; }
+	@test -s $@ || { echo "no Magic layout written for gersa_seq"; tail -20 build/seq/layout/read.log; exit 1; }
 
 # Picture each drawn block, and draw the datasheet's curves from the last signoff run
 plots: layout

@@ -31,14 +31,19 @@ CELLS = ("gersa_bias", "gersa_mirror", "gersa_lna", "gersa_drv", "gersa_decap", 
 
 
 def check_netlist(path):
-    """The netlist must hold every leaf cell and the kit cells of the routed sequencer."""
+    """The netlist must hold every leaf cell, and the sequencer its routed cells' transistors."""
     text = Path(path).read_text(errors="replace").lower()
     defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.MULTILINE))
     missing = [cell for cell in CELLS if cell not in defined]
     if missing:
         raise extract.ExtractionError(f"{path} defines no {', '.join(missing)}")
-    if not any(name.startswith("sky130_fd_sc_hd__") for name in defined):
-        raise extract.ExtractionError(f"{path} holds none of the sequencer's kit cells")
+
+    # The sequencer is either the kit cells of the routed netlist or its extracted transistors
+    body = re.search(r"^\s*\.subckt\s+gersa_seq\s.*?^\s*\.ends", text, flags=re.MULTILINE | re.DOTALL).group(0)
+    kit_cells = any(name.startswith("sky130_fd_sc_hd__") for name in defined)
+    transistors = re.search(r"^x\S*\s.*\ssky130_fd_pr__[np]fet_01v8", body, flags=re.MULTILINE)
+    if not kit_cells and not transistors:
+        raise extract.ExtractionError(f"{path} holds neither the sequencer's kit cells nor its transistors")
     print(f"chain: {len(defined)} subcircuits in the netlist, every leaf cell among them", flush=True)
 
 

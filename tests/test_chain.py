@@ -100,3 +100,23 @@ def test_record_ending_before_the_tone_gives_no_figure():
     short = case["time"] < 400e-9
     with pytest.raises(envelope.MeasureError, match="ends before the tone"):
         chain.figures({name: values[short] for name, values in case.items()}, SETTLED_DB, "after")
+
+
+LEAVES = "".join(f".subckt {cell} a b\nR1 a b 1\n.ends\n" for cell in chain.CELLS if cell != "gersa_seq")
+
+
+@pytest.mark.parametrize("sequencer, passes", [
+    (".subckt gersa_seq clk vdd vss\nX1 clk vdd vss sky130_fd_sc_hd__inv_1\n.ends\n"
+     ".subckt sky130_fd_sc_hd__inv_1 A VPWR VGND\n.ends\n", True),
+    (".subckt gersa_seq clk vdd vss\nX0 y clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n", True),
+    (".subckt gersa_seq clk vdd vss\nR1 clk vss 1k\n.ends\n", False),
+])
+def test_sequencer_netlist(tmp_path, sequencer, passes):
+    print("sequencer as kit cells, as extracted transistors, and as neither")
+    path = tmp_path / "cells.spice"
+    path.write_text(LEAVES + sequencer)
+    if passes:
+        chain.check_netlist(path)
+    else:
+        with pytest.raises(chain.extract.ExtractionError):
+            chain.check_netlist(path)
