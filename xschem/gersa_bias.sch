@@ -515,3 +515,80 @@ C {devices/lab_pin.sym} 1780 1160 0 0 {name=l105 lab=power_down}
 C {devices/lab_pin.sym} 1820 1190 0 1 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 1820 1160 0 1 {name=l107 lab=vss}
 T {inverter, small load} 1860 1130 0 0 0.25 0.25 {}
+T {Core array dummies, unit RF fingers (W 4 um, L 0.15 um), all off} -100 1280 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1380 0 0 {name=MDV[17:0]
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l200 lab=vss}
+C {devices/lab_pin.sym} -20 1380 0 0 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 20 1410 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 20 1380 0 1 {name=l203 lab=vss}
+T {row ends, gate and both sides on vss} 60 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1380 0 0 {name=MDO[7:0]
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1350 0 1 {name=l204 lab=no}
+C {devices/lab_pin.sym} 580 1380 0 0 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 620 1410 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 620 1380 0 1 {name=l207 lab=vss}
+T {next to an output-copy or 1x group end, gate on vss} 660 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1380 0 0 {name=MDR[3:0]
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1350 0 1 {name=l208 lab=nr}
+C {devices/lab_pin.sym} 1180 1380 0 0 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 1220 1410 0 1 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 1220 1380 0 1 {name=l211 lab=vss}
+T {next to a Kx group end, gate on vss} 1260 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1380 0 0 {name=MDI[27:0]
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 1350 0 1 {name=l212 lab=no}
+C {devices/lab_pin.sym} 1780 1380 0 0 {name=l213 lab=nr}
+C {devices/lab_pin.sym} 1820 1410 0 1 {name=l214 lab=nr}
+C {devices/lab_pin.sym} 1820 1380 0 1 {name=l215 lab=vss}
+T {between Kx and output-copy groups; nr and no sit at one potential} 1860 1340 0 0 0.25 0.25 {}
