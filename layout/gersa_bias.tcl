@@ -212,7 +212,12 @@ foreach r {0 1 2 3 4} {
         set x [lindex $strips $strip 0]
         lassign $slot($net) s offset
         via 1 2 $x [expr {$y + $s * 1.0}] 0.26 1.5
-        via 2 3 $x [expr {$y + $s * $offset}] 0.28 0.28 0.04 0.1
+        if {$net eq "vss"} {
+            # Two via2 cuts on a 1x source, whose metal2 runs on to 0.14 um from the n1 band
+            via 2 3 $x [expr {$y - $gatevia + 0.745}] 0.28 0.68 0.04 0.085
+        } else {
+            via 2 3 $x [expr {$y + $s * $offset}] 0.28 0.28 0.04 0.1
+        }
     }
 
     # 1x drain strip on both of its gate pads, which makes the diode
@@ -304,11 +309,11 @@ foreach name {ROA R1A R1B ROB} {
     }
 }
 
-# Every resistor head takes a via stack of 2.0 by 1.2 um of cuts
+# Every resistor head takes a via stack of 2.4 by 1.6 um of cuts, within its 2.81 by 2.05 um of metal1
 foreach name {R1A ROA} {
     lassign $head($name,top) x y
-    via 1 4 $x $y 2.0 1.2
-    area metal4 [expr {$x - 0.6}] [expr {$y - 0.65}] [expr {$x + 0.6}] [expr {$ry(0) - 2.0}]
+    via 1 4 $x $y 2.4 1.6
+    area metal4 [expr {$x - 0.6}] [expr {$y - 0.85}] [expr {$x + 0.6}] [expr {$ry(0) - 2.0}]
 }
 
 # vss strap, 3 um of metal4, from the 1x sources down to a 1.8 um bar that
@@ -320,8 +325,8 @@ area metal4 -1.2 $vssbottom 1.8 [expr {$ry(2) - 1.2}]
 area metal4 -1.2 $vssbottom [expr {$spine + 0.6}] $vsstop
 foreach name {R1B ROB} {
     lassign $head($name,top) x y
-    via 1 4 $x $y 2.0 1.2
-    area metal4 [expr {$x - 0.6}] [expr {$y - 0.65}] [expr {$x + 0.6}] $vsstop
+    via 1 4 $x $y 2.4 1.6
+    area metal4 [expr {$x - 0.6}] [expr {$y - 0.85}] [expr {$x + 0.6}] $vsstop
 }
 
 # r1m: R1A and R1B bottom heads joined by 1.2 um of metal1
@@ -329,14 +334,14 @@ lassign $head(R1A,bottom) x1 y
 lassign $head(R1B,bottom) x2 y
 area metal1 [expr {$x1 + 1.0}] [expr {$y - 0.6}] [expr {$x2 - 1.0}] [expr {$y + 0.6}]
 
-# rom: ROA and ROB bottom heads on 1.2 um of metal3, 0.8 um below R1's ends
+# rom: ROA and ROB bottom heads on 2 um of metal3, 0.8 um below R1's ends
 set romy [expr {$yres + [lindex [dict get $::shape(gersa_bias_rcore) extent] 1] - 0.8}]
 foreach name {ROA ROB} {
     lassign $head($name,bottom) x y
-    via 1 3 $x $y 2.0 1.2
-    area metal3 [expr {$x - 0.6}] [expr {$romy - 1.2}] [expr {$x + 0.6}] $y
+    via 1 3 $x $y 2.4 1.6
+    area metal3 [expr {$x - 1.0}] [expr {$romy - 2.0}] [expr {$x + 1.0}] $y
 }
-area metal3 [lindex $head(ROA,bottom) 0] [expr {$romy - 1.2}] [lindex $head(ROB,bottom) 0] $romy
+area metal3 [lindex $head(ROA,bottom) 0] [expr {$romy - 2.0}] [lindex $head(ROB,bottom) 0] $romy
 
 # Guard rings of the core array on to the vss bar right of R1B's drop, so
 # that no ring current runs in the strap of the 1x sources
@@ -573,7 +578,7 @@ set outside [expr {$xj - 0.1}]
 
 # Rails: vss, 0.7 um of metal1 under the NMOS row, to the spine; vdd from
 # the mirror along the PMOS row to the port
-set bottomedge [expr {$romy - 1.2}]
+set bottomedge [expr {$romy - 2.0}]
 area metal1 [expr {$spine - 0.6}] [expr {$yrn - 0.5}] $rowend(small_n) [expr {$yrn + 0.2}]
 area metal4 [expr {$spine - 0.6}] $bottomedge [expr {$spine + 0.6}] [expr {$yrn + 0.2}]
 via 1 4 $spine [expr {$yrn - 0.15}] 0.6 0.3
