@@ -142,17 +142,17 @@ $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 (metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, via1 0.29 mA,
 via2 and via3 0.48 mA a cut).
 
-==============================  ========  =====================================  ========  =====
-Path                            Current   Narrowest strap or fewest cuts          Limit     Share
-==============================  ========  =====================================  ========  =====
-vss, whole block                250 uA    spine and port, 1.2 um metal4           8.2 mA    3 %
-vdd, whole block                160 uA    rail and port, 0.7 um metal1            2.0 mA    8 %
-iref                            92 uA     2 via1 cuts on each of two MCO drains   1.2 mA    8 %
-do                              92 uA     1 via2 and 1 via3 cut at its collector  0.48 mA   19 %
-dp (MC2 drain)                  78 uA     1 via1 cut                              0.29 mA   27 %
-d2, c1, nr, no                  78 uA     0.7 um metal2 or wider, 1 via2 cut      0.48 mA   16 %
-1x sources                      78 uA     2 strips of 4 via1 and 2 via2 cuts      1.9 mA    4 %
-==============================  ========  =====================================  ========  =====
+==================  =========  ========================================  =========  =======
+Path                Current    Narrowest strap or fewest cuts            Limit      Share
+==================  =========  ========================================  =========  =======
+vss, whole block    250 uA     spine and port, 1.2 um metal4             8.2 mA     3 %
+vdd, whole block    160 uA     rail and port, 0.7 um metal1              2.0 mA     8 %
+iref                92 uA      2 via1 cuts on each of two MCO drains     1.2 mA     8 %
+do                  92 uA      1 via2 and 1 via3 cut at its collector    0.48 mA    19 %
+dp (MC2 drain)      78 uA      1 via1 cut                                0.29 mA    27 %
+d2, c1, nr, no      78 uA      0.7 um metal2 or wider, 1 via2 cut        0.48 mA    16 %
+1x sources          78 uA      2 strips of 4 via1 and 2 via2 cuts        1.9 mA     4 %
+==================  =========  ========================================  =========  =======
 
 Every other net carries a few microamperes at most.
 
