@@ -19,8 +19,9 @@ set ones 2
 # row 3 mirrored about its centre with the 1x fingers (A) in the middle.
 # Groups of four fingers alternate between the Kx device (K) and the output
 # copy (O) through rows 1, 2 and the left half of row 3; a remainder smaller
-# than two groups stays in one group. A dummy (D) separates groups, and each
-# row ends in at least two.
+# than two groups stays in one group. A dummy (D) separates groups of the
+# two devices, groups of one device in a row merge, and each row ends in at
+# least two dummies.
 set group 4
 set remain(K) [expr {$kx / 2}]
 set remain(O) [expr {$copy / 2}]
@@ -43,7 +44,7 @@ foreach fingers $groups {
         lappend halves $row
         set row {}
     }
-    if {$row ne {}} { lappend row D }
+    if {$row ne {} && [lindex $row end] ne [lindex $fingers 0]} { lappend row D }
     lappend row {*}$fingers
 }
 lassign $halves one two
