@@ -233,13 +233,30 @@ foreach r {0 1 2 3 4} {
 # below and beside the array are placed from
 set west [expr {min($ringleft, -10.255)}]
 set east [expr {max($ringright, 10.255)}]
+
+# Columns left of the array, from its ring outward: the 0.6 um n1 riser,
+# the 0.8 um do and d2 collectors 1.4 um apart, RC (2.85 um wide) and the
+# iref port, each 0.3 um or more clear of the next. The cascode and mirror
+# rows start 0.045 um left of the array's ring edge.
+set n1x [expr {$west - 0.545}]
+set collect(do) [expr {$west - 1.345}]
+set collect(d2) [expr {$west - 2.745}]
+set xrc [expr {$west - 5.345}]
+set edge [expr {$west - 7.345}]
+set rowstart [expr {$west - 0.045}]
+
+# Columns at the right: the 0.6 um dp and pg risers of metal3 either side
+# of the array's ring edge, 0.3 um apart, then the 1.2 um vss spine of
+# metal4 and, 1.5 um beyond it, the small devices
+set xdp [expr {$east - 0.555}]
+set xpg [expr {$east + 0.345}]
+set spine [expr {$east + 1.245}]
+set xsmall [expr {$spine + 1.5}]
 set first [expr {[lindex $strips 0 0] - 0.2}]
 set last [expr {[lindex $strips end 0] + 0.2}]
 
 # Buses on metal3 along each row; row 3 gives the middle of its nr slot to
 # the 1x sources, 0.3 um clear of the nr bus either side
-set collect(do) [expr {$west - 1.345}]
-set collect(d2) [expr {$west - 2.745}]
 foreach r {0 1 2 3 4} {
     set y $ry($r)
     area metal3 $first [expr {$y + 1.15}] $last [expr {$y + 2.6}]
@@ -258,7 +275,6 @@ foreach r {0 1 2 3 4} {
 # 0.6 um riser at the left
 set bottom [expr {$ry(0) - $gatevia - 0.18}]
 set upper [expr {$ry(4) + $gatevia + 0.18}]
-set n1x [expr {$west - 0.545}]
 area metal2 $n1x $bottom $last [expr {$ry(0) - $gatevia + 0.18}]
 foreach r {0 1 2 3} {
     area metal2 $n1x [expr {$ry($r) + $gatevia - 0.18}] $last [expr {$ry([expr {$r + 1}]) - $gatevia + 0.18}]
@@ -278,6 +294,8 @@ foreach net {d2 do} offset {0.525 -0.525} {
 # nr and no straps, 1.2 um of metal4 across the rows with four via3 cuts
 # on each row's bus. The nr strap at -2.1 and the no strap at -6.3 go on
 # down to R1A and ROA; the vss strap of the 1x sources takes -1.2 to 1.8.
+# The outer straps sit 0.9 um inside the outer strips and must keep 0.3 um
+# from the strap at -6.3.
 set outer [expr {[lindex $strips end 0] - 0.9}]
 if {$outer < 7.8} {
     error "core rows of $width fingers are too narrow for the straps below them"
@@ -310,7 +328,8 @@ foreach name {ROA R1A R1B ROB} {
     }
 }
 
-# Every resistor head takes a via stack of 2.4 by 1.6 um of cuts, within its 2.81 by 2.05 um of metal1
+# Every resistor head takes a via stack of 2.4 by 1.6 um of cuts, within
+# its 2.81 by 2.05 um of metal1
 foreach name {R1A ROA} {
     lassign $head($name,top) x y
     via 1 4 $x $y 2.4 1.6
@@ -321,7 +340,6 @@ foreach name {R1A ROA} {
 # meets the heads of R1B and ROB and the vss spine
 set vsstop [expr {$well - 0.01}]
 set vssbottom [expr {$vsstop - 1.8}]
-set spine [expr {$east + 1.245}]
 area metal4 -1.2 $vssbottom 1.8 [expr {$ry(2) - 1.2}]
 area metal4 -1.2 $vssbottom [expr {$spine + 0.6}] $vsstop
 foreach name {R1B ROB} {
@@ -330,7 +348,8 @@ foreach name {R1B ROB} {
     area metal4 [expr {$x - 0.6}] [expr {$y - 0.85}] [expr {$x + 0.6}] $vsstop
 }
 
-# r1m: R1A and R1B bottom heads joined by 1.2 um of metal1
+# r1m: R1A and R1B bottom heads joined by 1.2 um of metal1, which starts
+# 1 um inside each head's metal1
 lassign $head(R1A,bottom) x1 y
 lassign $head(R1B,bottom) x2 y
 area metal1 [expr {$x1 + 1.0}] [expr {$y - 0.6}] [expr {$x2 - 1.0}] [expr {$y + 0.6}]
@@ -345,7 +364,8 @@ foreach name {ROA ROB} {
 area metal3 [lindex $head(ROA,bottom) 0] [expr {$romy - 2.0}] [lindex $head(ROB,bottom) 0] $romy
 
 # Guard rings of the core array on to the vss bar right of R1B's drop, so
-# that no ring current runs in the strap of the 1x sources
+# that no ring current runs in the strap of the 1x sources: a 1 um block of
+# metal1 from the ring down to a via stack midway to ROB's drop
 area metal1 3.7 [expr {$vsstop - 0.7}] 4.7 [expr {$ry(0) + $ringmetal + 0.1}]
 via 1 4 4.2 [expr {$vsstop - 0.15}] 0.6 0.3
 
@@ -370,7 +390,7 @@ proc drop {x y yline} {
 # Cascode row 0.4 um above the array's p-well: MCO, MC2, MGA and the MGB diode
 set cascodes {gersa_bias_cascode gersa_bias_mc2 gersa_bias_cascode gersa_bias_diode}
 set yc [expr {$ry(4) - [lindex [dict get $::shape($cell) extent] 1] + 0.4 - [lindex [dict get $::shape(gersa_bias_diode) extent] 1]}]
-lassign [row_of $cascodes [expr {$west - 0.045}] 0.6] xmco xmc2 xmga xmgb
+lassign [row_of $cascodes $rowstart 0.6] xmco xmc2 xmga xmgb
 foreach ccell $cascodes x [list $xmco $xmc2 $xmga $xmgb] {
     place $ccell $x $yc
 }
@@ -404,7 +424,6 @@ area metal4 [expr {$collect(d2) - 0.4}] [expr {$ry(4) + 0.525}] [expr {$collect(
 via 2 4 $collect(d2) [expr {$yc - 3.5}] 0.4 0.4
 
 # iref: MCO drains to the port on the left edge
-set edge [expr {$west - 7.345}]
 foreach index {1 3} {
     via 1 2 [expr {$xmco + [lindex $cascode $index 0]}] [expr {$yc + 1.5}] 0.26 0.6
 }
@@ -450,13 +469,11 @@ foreach index {1 3} {
 area metal2 [expr {$xmc2 - 0.18}] [expr {$yg2 - 0.2}] [expr {$spine + 0.3}] [expr {$yg2 + 0.2}]
 
 # dp: MC2 drain on 0.6 um of metal3 to the dp riser, between MGB and the spine
-set xdp [expr {$east - 0.555}]
 set x [expr {$xmc2 + [lindex $mc2 1 0]}]
 via 1 3 $x [expr {$yc + 2.5}] 0.26 0.28 0.05 0.1
 area metal3 [expr {$x - 0.2}] [expr {$yc + 2.2}] [expr {$xdp + 0.3}] [expr {$yc + 2.8}]
 
 # c1: MCO gates on 0.6 um of metal3 to the c1 riser over RC
-set xrc [expr {$west - 5.345}]
 via 1 3 $xmco $yg2
 area metal3 [expr {$xrc - 0.6}] [expr {$yg2 - 0.3}] [expr {$xmco + 0.3}] [expr {$yg2 + 0.3}]
 
@@ -474,23 +491,23 @@ via 1 3 $x $yrc 2.0 1.2
 # or MP2 (dp) in common centroid
 set mirror gersa_bias_mirror
 lassign [dict get $::shape($mirror) ring] mleft mbottom mright mtop
-set xm [expr {$west - 0.045 - $mleft}]
+set xm [expr {$rowstart - $mleft}]
 set yp1 [expr {$yc - [lindex [dict get $::shape(gersa_bias_diode) extent] 1] + 1.0 - [lindex [dict get $::shape($mirror) well] 1]}]
 set yp2 [expr {$yp1 + 2 * $mtop - 0.17}]
 set pstrips [dict get $::shape($mirror) bottom]
 set ppads [lsearch -all -inline -index 1 -real -regexp [dict get $::shape($mirror) top] {^6\.}]
 set pady [lindex $ppads 0 1]
-set xpg [expr {$east + 0.345}]
 foreach y [list $yp1 $yp2] drains {{c1 dp dp c1} {dp c1 c1 dp}} {
     place $mirror $xm $y
 
-    # Sources down to the guard ring's metal1 (vdd)
+    # Sources down to the guard ring's metal1 (vdd), overlapping the strips' ends
     foreach index {0 2 4 6 8} {
         set x [expr {$xm + [lindex $pstrips $index 0]}]
         area metal1 [expr {$x - 0.115}] [expr {$y + $mbottom + 0.14}] [expr {$x + 0.115}] [expr {$y - 6.5}]
     }
 
-    # Drains on a 0.8 um c1 strap 2 um above the centre line and a dp strap 2 um below it
+    # Drains on a 0.8 um c1 strap 2 um above the centre line and a dp strap
+    # 2 um below it, each reaching 0.34 um past the outer strips
     foreach index {1 3 5 7} net $drains {
         set x [expr {$xm + [lindex $pstrips $index 0]}]
         via 1 2 $x [expr {$y + ($net eq "c1" ? 2.0 : -2.0)}] 0.26 0.6
@@ -538,7 +555,6 @@ set small_p {
 # n-wells merge, NMOS rings 0.6 um apart
 set yrn [expr {$yc - 2.44}]
 set yrp [expr {$yp1 + $mbottom}]
-set xsmall [expr {$spine + 1.5}]
 foreach list {small_n small_p} rail [list $yrn $yrp] gap {0.6 0.3} {
     set cells {}
     foreach {name scell left right gate} [set $list] { lappend cells $scell }
