@@ -213,7 +213,7 @@ Results
 -------
 
 ``signoff run -j 1 signoff/gersa_bias.toml`` was run in full at commit
-a074bb9 and gave SIGNOFF PASS in 84 s. DRC (KLayout and Magic) has no
+818fdd8 and gave SIGNOFF PASS in 95 s. DRC (KLayout and Magic) has no
 errors and LVS matches. The startup row on the extracted bias, with the
 mirror as schematic, reads:
 
