@@ -10,164 +10,37 @@ foreach stale [glob -nocomplain gersa_mirror.mag gersa_mirror_*.mag gersa_mirror
 
 source [file join $here draw.tcl]
 
-# Paint a via centred on a point, with both of its metals grown around it
-proc via {level x y} {
-    set size [lindex {0 0.26 0.28 0.32} $level]
-    set metals {metal1 metal2 metal3 metal4}
-    set half [expr {$size / 2.0}]
-    set grow [expr {$half + 0.05}]
-    foreach metal [lrange $metals [expr {$level - 1}] $level] {
-        area $metal [expr {$x - $grow}] [expr {$y - $grow}] [expr {$x + $grow}] [expr {$y + $grow}]
-    }
-    area via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# Replica fingers of each stage, 1:40 of its 40 and 120 RF fingers
+set replicas(1) 1
+set replicas(2) 3
 
-# Read a drawn device's contacts and guard ring back from its cell
-proc terminals {name} {
-    set contacts {}
-    set ring {1e9 1e9 -1e9 -1e9}
-    set well {1e9 1e9 -1e9 -1e9}
-    set file [open $name.mag]
-    set layer ""
-    while {[gets $file line] >= 0} {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[lindex $line 0] ne "rect"} continue
-        lassign [lmap value [lrange $line 1 4] {expr {$value * 0.005}}] x1 y1 x2 y2
-        switch $layer {
-            viali {lappend contacts [list $x1 $y1 $x2 $y2]}
-            psubdiff - nsubdiff - psubdiffcont - nsubdiffcont {
-                set ring [list [expr {min([lindex $ring 0], $x1)}] [expr {min([lindex $ring 1], $y1)}] \
-                              [expr {max([lindex $ring 2], $x2)}] [expr {max([lindex $ring 3], $y2)}]]
-            }
-            nwell {
-                set well [list [expr {min([lindex $well 0], $x1)}] [expr {min([lindex $well 1], $y1)}] \
-                              [expr {max([lindex $well 2], $x2)}] [expr {max([lindex $well 3], $y2)}]]
-            }
-        }
-    }
-    close $file
+# Dummy gates on each side of the replica fingers: enough that the outer replica
+# finger's 1/(sa + l/2) + 1/(sb + l/2) is within 0.04 per um of its RF array's mean
+set dummies(1) 8
+set dummies(2) 16
 
-    # Sort the contacts into diffusion strips, gate contacts and resistor heads
-    set strips {}
-    set top {}
-    set bottom {}
-    foreach contact $contacts {
-        lassign $contact x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        set y [expr {($y1 + $y2) / 2.0}]
-        if {$y1 < [lindex $ring 1] + 0.3} continue
-        if {abs($y) < 0.1} {
-            lappend strips [list $x $y1 $y2]
-        } elseif {$y > 0} {
-            lappend top [list $x $y]
-        } else {
-            lappend bottom [list $x $y]
-        }
-    }
-    set ::shape($name) [dict create strips [lsort -real -index 0 $strips] top [lsort -real -index 0 $top] \
-        bottom [lsort -real -index 0 $bottom] ring $ring well $well]
-}
-
-# Stubs waiting for their channel tracks: row, net, x, y, direction
-set stubs {}
-proc stub {row net x y direction} {
-    lappend ::stubs [list $row $net $x $y $direction]
-}
-
-# Place a MOS device with its left guard-ring edge at x. The even strips and
-# the gate leave upwards, the odd strips and the body downwards.
-proc mos {row cell x nets} {
-    lassign $nets even odd gate body
-    set shape $::shape($cell)
-    lassign [dict get $shape ring] rx1 ry1 rx2 ry2
-    set cx [expr {$x - $rx1}]
-    set cy $::rowy($row)
-    place $cell $cx $cy
-
-    set index 0
-    foreach strip [dict get $shape strips] {
-        lassign $strip sx sy1 sy2
-        set px [expr {$cx + $sx}]
-
-        # A short strip has no room for its via between the gate contacts, so
-        # the via moves out sideways on a metal1 tab
-        if {$sy2 - $sy1 < 1.0} {
-            set py $cy
-            set tab [expr {$index == 0 ? -0.5 : 0.5}]
-            area metal1 [expr {min($px, $px + $tab) - 0.115}] [expr {$py - 0.18}] [expr {max($px, $px + $tab) + 0.115}] [expr {$py + 0.18}]
-            set px [expr {$px + $tab}]
-        } elseif {$index % 2 == 0} {
-            set py [expr {$cy + $sy2 - 0.25}]
-        } else {
-            set py [expr {$cy + $sy1 + 0.25}]
-        }
-        via 1 $px $py
-        if {$index % 2 == 0} {
-            stub $row $even $px $py up
-        } else {
-            stub $row $odd $px $py down
-        }
-        incr index
-    }
-
-    # Gate bars over the contacts, joined at the left of the ring
-    set gx [expr {$cx + $rx1 - 0.8}]
-    set gtop [dict get $shape top]
-    set gy [expr {$cy + [lindex $gtop 0 1]}]
-    area metal1 [expr {$gx - 0.18}] [expr {$gy - 0.115}] [expr {$cx + [lindex $gtop end 0] + 0.145}] [expr {$gy + 0.115}]
-    via 1 $gx $gy
-    set from $gy
-    set gbottom [dict get $shape bottom]
-    if {[llength $gbottom]} {
-        set by [expr {$cy + [lindex $gbottom 0 1]}]
-        area metal1 [expr {$gx - 0.18}] [expr {$by - 0.115}] [expr {$cx + [lindex $gbottom end 0] + 0.145}] [expr {$by + 0.115}]
-        via 1 $gx $by
-        set from $by
-    }
-    stub $row $gate $gx $from up
-
-    # Body through the metal on the bottom side of the guard ring
-    set bx [expr {$cx + $rx1 + 0.45}]
-    set by [expr {$cy + $ry1 + 0.085}]
-    via 1 $bx $by
-    stub $row $body $bx $by down
-    return [expr {$cx + $rx2 + $::gap}]
-}
-
-# Place a resistor: the head above goes up, the head below goes down. Its
-# guard ring reaches vss through the substrate, because a body stub would
-# meet the lower head's stub.
-proc res {row cell x nets} {
-    lassign $nets upper lower
-    set shape $::shape($cell)
-    lassign [dict get $shape ring] rx1 ry1 rx2 ry2
-    set cx [expr {$x - $rx1}]
-    set cy $::rowy($row)
-    place $cell $cx $cy
-    set head [lindex [dict get $shape top] 0]
-    set py [expr {$cy + [lindex $head 1]}]
-    via 1 $cx $py
-    stub $row $upper $cx $py up
-    set head [lindex [dict get $shape bottom] 0]
-    set py [expr {$cy + [lindex $head 1]}]
-    via 1 $cx $py
-    stub $row $lower $cx $py down
-    return [expr {$cx + $rx2 + $::gap}]
-}
+# Filter MIM units of each stage, in columns of two
+set filters(1) 2
+set filters(2) 4
 
 # Kit devices
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set poly sky130_fd_pr__res_high_po_0p69
+foreach stage {1 2} {
+    set fingers [expr {2 * $replicas($stage) + 2 * $dummies($stage)}]
+    device gersa_mirror_replica$stage $nfet [list w 4 l 0.15 nf $fingers viagb 100]
+    device gersa_mirror_cf$stage sky130_fd_pr__cap_mim_m3_1 [list w 22 l 22 nx [expr {$filters($stage) / 2}] ny 2]
+}
 foreach {name type params} [list \
-    n4 $nfet {w 4 l 0.15 nf 1} \
+    bias $nfet {w 4 l 0.15 nf 6} \
+    nfast $nfet {w 8 l 0.15 nf 6} \
+    nenable $nfet {w 8 l 0.15 nf 12} \
     n1 $nfet {w 1 l 0.15 nf 1} \
     n042 $nfet {w 0.42 l 0.15 nf 1} \
-    n48 $nfet {w 8 l 0.15 nf 6} \
-    n96 $nfet {w 8 l 0.15 nf 12} \
-    p96 $pfet {w 16 l 0.15 nf 6} \
-    p192 $pfet {w 16 l 0.15 nf 12} \
-    p16 $pfet {w 8 l 0.15 nf 2} \
+    pfast $pfet {w 16 l 0.15 nf 6} \
+    penable $pfet {w 16 l 0.15 nf 12} \
+    pboost $pfet {w 8 l 0.15 nf 2} \
     p8 $pfet {w 8 l 0.15 nf 1} \
     p1 $pfet {w 1 l 0.15 nf 1} \
     p084 $pfet {w 0.84 l 0.15 nf 1} \
@@ -180,269 +53,530 @@ foreach {name type params} [list \
     rb2 $poly {w 0.69 l 46.35} \
     rf sky130_fd_pr__res_high_po_0p35 {w 0.35 l 0.8}] {
     device gersa_mirror_$name $type [dict merge $params {viagb 100}]
-    terminals gersa_mirror_$name
 }
-device gersa_mirror_cf sky130_fd_pr__cap_mim_m3_1 {w 22 l 22}
+
+# Place a cell with its ring's left edge (a MIM's own edge) at x and its origin
+# at height y, and give back its right edge
+proc put {key cell x y} {
+    set box [dict get $::shape($cell) ring]
+    if {[lindex $box 0] > 1e8} { set box [dict get $::shape($cell) extent] }
+    lassign $box x1 y1 x2 y2
+    set cx [expr {$x - $x1}]
+    place $cell $cx $y
+    set ::at($key) [list $cell $cx $y]
+    return [expr {$cx + $x2}]
+}
+
+proc at {key kind {index 0}} {
+    lassign $::at($key) cell cx cy
+    terminal $cell $cx $cy $kind $index
+}
+
+proc x {key index} { lindex [at $key strips $index] 0 }
+
+# Gate contact of finger i from the left; below l = 0.26 they alternate bottom and top
+proc gate {key i} {
+    lassign $::at($key) cell cx cy
+    set pads [lsort -real -index 0 [concat [dict get $::shape($cell) top] [dict get $::shape($cell) bottom]]]
+    lassign [lindex $pads $i] x y
+    list [expr {$cx + $x}] [expr {$cy + $y}]
+}
+
+# Join some strips of a device on a metal2 lane dy above its centre line,
+# stretched to reach every x in reach, and give back the lane's height
+proc lane {key dy strips {reach {}}} {
+    lassign $::at($key) cell cx cy
+    set y [expr {$cy + $dy}]
+    set xs $reach
+    foreach index $strips {
+        lappend xs [x $key $index]
+        # 0.03 um of growth across, because the strips are 0.48 um apart
+        via 1 2 [lindex $xs end] $y 0 0 0.03 0.05
+    }
+    area metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.18}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.18}]
+    return $y
+}
+
+# Metal3 strap at x from y1 to y2, with a via onto the metal2 below at each tap
+proc strap {x y1 y2 {taps {}}} {
+    area metal3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+    foreach y $taps { via 2 3 $x $y }
+}
+
+# Metal1 riser from a gate contact at x y up to a metal2 bus at height bus
+proc riser {x y bus} {
+    area metal1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$bus + 0.18}]
+    via 1 2 $x $bus
+}
+
+# Join every gate of a one-net device by metal1 bars along both contact rows
+# and both sides, and give back the top bar's height
+proc frame {key} {
+    lassign $::at($key) cell cx cy
+    set left [expr {[x $key 0] - 0.55}]
+    set right [expr {[x $key end] + 0.55}]
+    set top [expr {$cy + [lindex [dict get $::shape($cell) top] 0 1]}]
+    set bottom [expr {$cy + [lindex [dict get $::shape($cell) bottom] 0 1]}]
+    foreach y [list $top $bottom] {
+        area metal1 $left [expr {$y - 0.115}] $right [expr {$y + 0.115}]
+    }
+    # Side bars 0.16 um clear of the outer strips' vias
+    foreach x [list $left [expr {$right - 0.23}]] {
+        area metal1 $x [expr {$bottom - 0.115}] [expr {$x + 0.23}] [expr {$top + 0.115}]
+    }
+    return $top
+}
+
+# Tie a ring's bottom metal1 at x down to a metal2 rail at height rail
+proc tie {key x rail} {
+    lassign $::at($key) cell cx cy
+    set y [expr {$cy + [lindex [dict get $::shape($cell) ring] 1] + 0.085}]
+    via 1 2 $x $y
+    area metal2 [expr {$x - 0.18}] [expr {min($y, $rail) - 0.18}] [expr {$x + 0.18}] [expr {max($y, $rail) + 0.18}]
+}
+
+# A one-finger device of 1 um or less: the source on a metal1 tab to its ring,
+# the ring on metal1 to the rail, the gate to its bus (above on metal1, below
+# on metal3) and the drain on a tab with a via stack up to metal level to.
+# side is the drain's side, -1 left or 1 right.
+proc small {key side bus rail to} {
+    lassign $::at($key) cell cx cy
+    lassign [dict get $::shape($cell) ring] rx1 ry1
+    # The tabs sit 0.5 um out from the strips, clear of the gate contacts
+    foreach sign [list [expr {-$side}] $side] {
+        set tab [expr {$cx + $sign * 0.72}]
+        area metal1 [expr {min($tab, $cx + $sign * 0.22) - 0.115}] [expr {$cy - 0.115}] \
+            [expr {max($tab, $cx + $sign * 0.22) + 0.115}] [expr {$cy + 0.115}]
+    }
+    set source [expr {$cx - $side * 0.72}]
+    area metal1 [expr {$source - 0.115}] [expr {$cy + $ry1}] [expr {$source + 0.115}] $cy
+    set drain [expr {$cx + $side * 0.72}]
+    via 1 $to $drain $cy
+    if {$to > 3} {
+        # Metal3 grown to its least area
+        area metal3 [expr {$drain - 0.25}] [expr {$cy - 0.25}] [expr {$drain + 0.25}] [expr {$cy + 0.25}]
+    }
+    set ring [expr {$cy + $ry1 + 0.085}]
+    area metal1 [expr {$cx - 0.115}] [expr {$rail - 0.18}] [expr {$cx + 0.115}] $ring
+    via 1 2 $cx $rail
+
+    # Grow the unused lower gate contact to the least metal1 area
+    lassign [at $key bottom] gx gy
+    area metal1 [expr {$gx - 0.145}] [expr {$gy - 0.2}] [expr {$gx + 0.145}] [expr {$gy + 0.115}]
+
+    # The gate's via sits 0.12 um out from its contact, clear of the strip ends
+    lassign [at $key top] gx gy
+    if {$bus eq ""} {
+        return $drain
+    } elseif {$bus > $cy} {
+        riser $gx $gy $bus
+    } else {
+        set gy [expr {$gy + 0.12}]
+        area metal1 [expr {$gx - 0.145}] [expr {$gy - 0.235}] [expr {$gx + 0.145}] [expr {$gy + 0.18}]
+        via 1 3 $gx $gy
+        strap $gx $bus $gy [list $bus]
+    }
+    return $drain
+}
+
+# Tie a diode's gate contact to the end of the strip beside it
+proc diode {key strip finger} {
+    set xs [x $key $strip]
+    lassign [gate $key $finger] xg yg
+    # The strip's contact ends 0.335 um short of the gate contact row
+    set sign [expr {$yg > 0 ? 1 : -1}]
+    set end [expr {$yg - $sign * 0.335}]
+    set outer [expr {$yg + $sign * 0.115}]
+    area metal1 [expr {$xs - 0.115}] [expr {min($end, $outer)}] [expr {$xs + 0.115}] [expr {max($end, $outer)}]
+    area metal1 [expr {min($xs, $xg) - 0.145}] [expr {$yg - 0.115}] [expr {max($xs, $xg) + 0.145}] [expr {$yg + 0.115}]
+}
+
+# Whole numbers from a to b
+proc span {a b} {
+    set list {}
+    for {set i $a} {$i <= $b} {incr i} { lappend list $i }
+    return $list
+}
+
+# Tie dummy strips and gates of a replica device to its ring: each strip down
+# to the ring's metal1, and bars along both contact rows
+proc slab {key strips fingers} {
+    lassign $::at($key) cell cx cy
+    set row [lindex [dict get $::shape($cell) top] 0 1]
+    set ring [expr {$cy + [lindex [dict get $::shape($cell) ring] 1]}]
+    foreach strip $strips {
+        set xs [x $key $strip]
+        area metal1 [expr {$xs - 0.115}] $ring [expr {$xs + 0.115}] [expr {$cy + $row + 0.115}]
+    }
+    set x1 [expr {[x $key [lindex $strips 0]] - 0.115}]
+    set x2 [expr {[lindex [gate $key [lindex $fingers end]] 0] + 0.145}]
+    set x1 [expr {min($x1, [lindex [gate $key [lindex $fingers 0]] 0] - 0.145)}]
+    set x2 [expr {max($x2, [x $key [lindex $strips end]] + 0.115)}]
+    # The lower bar reaches down to the ring, so that it leaves no small holes
+    area metal1 $x1 $ring $x2 [expr {$cy - $row + 0.115}]
+    area metal1 $x1 [expr {$cy + $row - 0.115}] $x2 [expr {$cy + $row + 0.115}]
+}
 
 load gersa_mirror
 select top cell
+
+# Heights of the lower rows: the NMOS row's centre line at 0 with its lanes
+# 0.7 um apart, its vss rail below the 8 um devices' rings, its gate buses
+# above them, then the small NMOS row with its rails and buses
+set rail(vss) -6.0
+set bus(fast_charge) 5.6
+set bus(stage_enable) 6.3
+set rail(control) 7.0
+set rail(small) 7.7
+set small 9.6
+set bus(power_down) 11.5
+set bus(seb) 12.3
+set bus(none) {}
+set band 13.5
 set gap 1.6
-set left 33.6
-set mimpitch 25.0
 
-# Rows from the bottom: RF-finger NMOS and resistors, NMOS switches, the
-# filter MIMs, PMOS switches, PMOS current sources. Each device row keeps
-# its own channel above and below, so a stub never meets one from the next row.
-set rowy(a) 36.5
-set rowy(b) 92.5
-set rowy(c) 148.0
-set rowy(d) 192.0
-
-# Replica fingers between dummies, in the RF finger's orientation, then the cascode diodes and resistors
-set dummy {vss vss vss vss}
-set x $left
-foreach {cell nets} [list \
-    n4 $dummy n4 {vss t1 r1 vss} n4 $dummy n4 {t1 r1 vb_cas1 vss} n4 $dummy \
-    n4 $dummy n4 {vss t2 r2 vss} n4 {vss t2 r2 vss} n4 {vss t2 r2 vss} n4 $dummy \
-    n4 {t2 r2 vb_cas2 vss} n4 {t2 r2 vb_cas2 vss} n4 {t2 r2 vb_cas2 vss} n4 $dummy \
-    n4 {k1 vb_cas1 vb_cas1 vss} n4 {kb1 vbb1 vbb1 vss} n4 {kb1 vbb1 vbb1 vss} n4 {kb1 vbb1 vbb1 vss} \
-    n4 {kb1 vbb1 vbb1 vss} n4 {vb_cas1 vbb1 fast_charge vss} \
-    n4 {k2 vb_cas2 vb_cas2 vss} n4 {kb2 vbb2 vbb2 vss} n4 {kb2 vbb2 vbb2 vss} n4 {kb2 vbb2 vbb2 vss} \
-    n4 {kb2 vbb2 vbb2 vss} n4 {vb_cas2 vbb2 fast_charge vss}] {
-    set x [mos a gersa_mirror_$cell $x $nets]
-}
-foreach {cell nets} {
-    rb1 {kb1 vss} rb1 {kb1 vss} rc1 {k1 vss} rb1 {kb1 vss} rb1 {kb1 vss}
-    rb2 {kb2 vss} rb2 {kb2 vss} rc2 {k2 vss} rb2 {kb2 vss} rb2 {kb2 vss}
+# Control column: inverters with MDU in the small row, each output joined
+# between its two halves, the PMOS in two n-well islands
+set x 2.0
+foreach {key cell side input supply to} {
+    MDU p1 -1 none control 3  MIpdbp p084 1 power_down control 2
+    MIpdbn n042 -1 power_down small 2  MIfcbn n042 1 fast_charge small 2
+    MIfcbp p084 -1 fast_charge control 2  MIsebp p084 1 stage_enable control 2
+    MIsebn n042 -1 stage_enable small 2
 } {
-    set x [res a gersa_mirror_$cell $x $nets]
+    set right [put $key gersa_mirror_$cell $x $small]
+    set drain($key) [small $key $side $bus($input) $rail($supply) $to]
+    # A well edge needs 1.6 um more to the next NMOS ring
+    set x [expr {$right + ($key in {MIpdbp MIsebp} ? 2 * $gap : 0.6)}]
+}
+foreach {p n} {MIpdbp MIpdbn MIfcbn MIfcbp MIsebp MIsebn} {
+    area metal2 [expr {min($drain($p), $drain($n)) - 0.18}] [expr {$small - 0.18}] \
+        [expr {max($drain($p), $drain($n)) + 0.18}] [expr {$small + 0.18}]
+    set middle([string range $p 2 4]) [expr {($drain($p) + $drain($n)) / 2.0}]
+}
+foreach island {{MDU MIpdbp} {MIfcbp MIsebp}} {
+    lassign [at [lindex $island 0] well] x1 y1
+    lassign [at [lindex $island 1] well] - - x2 y2
+    area nwell $x1 $y1 $x2 $y2
 }
 
-# NMOS halves of each stage's switches, its filter resistor and pull-downs
-# under its own MIMs, with the inverters between the stages. The nets are
-# ordered so that every f1 and f2 terminal leaves towards the MIM band.
-set x $left
+# MDU's gate from the pdb link over the top of MIpdbp
+lassign [at MDU top] gx gy
+set gy [expr {$gy + 0.12}]
+via 1 2 $gx $gy
+area metal2 [expr {$gx - 0.18}] [expr {$gy - 0.18}] [expr {$middle(pdb) + 0.18}] [expr {$gy + 0.18}]
+area metal2 [expr {$middle(pdb) - 0.18}] $small [expr {$middle(pdb) + 0.18}] [expr {$gy + 0.18}]
+set column $x
+
+# Heights of the upper rows: the PMOS switches over the band with their vdd
+# rail below and gate buses above, then the current sources with their strips'
+# tops in line and their vdd rail below the longest ones
+set top $band
+foreach cell {rb2 rc2 cf2} {
+    set box [dict get $shape(gersa_mirror_$cell) [expr {$cell eq "cf2" ? "extent" : "ring"}]]
+    set top [expr {max($top, $band + [lindex $box 3] - [lindex $box 1])}]
+}
+set rail(switches) [expr {$top + 1.2}]
+set row [expr {$rail(switches) + 1.2 - [lindex [dict get $shape(gersa_mirror_penable) ring] 1]}]
+set bus(fcb) [expr {$row + 9.8}]
+set bus(seb_top) [expr {$row + 10.6}]
+set rail(sources) [expr {$bus(seb_top) + 1.0}]
+set sources [expr {$rail(sources) + 14.4}]
+set edge [expr {$sources + 2.0}]
+set column $x
+
+# Stage columns from the left: the vss strap, the bias fingers under their
+# resistors, four straps (vbb, vb_cas, r, vb_cs), then the replica, the
+# fast-charge switch, the filter resistor and the enable switch under the MIMs
+set left [expr {$x + 1.0}]
 foreach stage {1 2} {
-    set x [expr {max($x, $left + ($stage - 1) * 2 * $mimpitch)}]
-    foreach {cell nets} [string map [list % $stage] {
-        n48 {f% r% fast_charge vss} rf {f% r%} n96 {f% vb_cs% stage_enable vss} n1 {vss vb_cs% seb vss}
-        n042 {f% vss power_down vss} n042 {vss r% power_down vss} n042 {vss vb_cs% power_down vss}
-        n042 {vss vb_cas% power_down vss}
-    }] {
-        set kind [expr {$cell eq "rf" ? "res" : "mos"}]
-        set x [$kind b gersa_mirror_$cell $x $nets]
-    }
-    if {$stage == 1} {
-        foreach nets {{vss pdb power_down vss} {vss fcb fast_charge vss} {vss seb stage_enable vss}} {
-            set x [mos b gersa_mirror_n042 $x $nets]
-        }
-    }
-}
+    set R $replicas($stage)
+    set N $dummies($stage)
+    set vss($stage) [expr {$left + 0.5}]
 
-# PMOS halves of each stage's switches over its own MIMs, in one n-well
-set x $left
-foreach stage {1 2} {
-    set x [expr {max($x, $left + ($stage - 1) * 2 * $mimpitch)}]
-    foreach {cell nets} [string map [list % $stage] {
-        p96 {r% f% fcb vdd} p192 {vb_cs% f% seb vdd} p16 {bs% vbb% fcb vdd} p8 {vbb% vb_cas% fcb vdd}
-    }] {
-        set x [mos c gersa_mirror_$cell $x $nets]
+    # Boost resistors on both sides of the cascode-bias resistor, rings 0.4 um apart
+    set x [expr {$left + 1.5}]
+    set tops {}
+    foreach index {0 1 2 3 4} cell [list rb$stage rb$stage rc$stage rb$stage rb$stage] {
+        set ring [dict get $shape(gersa_mirror_$cell) ring]
+        set x [expr {[put R$stage$index gersa_mirror_$cell $x [expr {$band - [lindex $ring 1]}]] + 0.4}]
+        lappend tops [expr {$band - [lindex $ring 1] + [lindex $ring 3]}]
     }
-    if {$stage == 1} {
-        foreach {cell nets} {
-            p1 {vdd iref pdb vdd} p084 {vdd pdb power_down vdd} p084 {vdd fcb fast_charge vdd}
-            p084 {vdd seb stage_enable vdd}
-        } {
-            set x [mos c gersa_mirror_$cell $x $nets]
-        }
-    }
-}
-set rowright(c) $x
+    set resistors $x
 
-# PMOS current sources, common-centroid about the middle unit of the driver replica
+    # Bias fingers: MCd, MCtn, then the four MCe, sharing strips k vb_cas vbb kb vbb kb vbb
+    set right [put B$stage gersa_mirror_bias [expr {$left + 1.5}] 0]
+    foreach {strip finger} {1 0 2 2 4 3 4 4 6 5} {
+        diode B$stage $strip $finger
+    }
+    riser {*}[gate B$stage 1] $bus(fast_charge)
+
+    # Straps between the resistors and the MIMs, 0.8 um apart
+    set zone [expr {max($right, $resistors) + 0.6}]
+    foreach net {vbb vb_cas r vb_cs} {
+        set strap($net$stage) $zone
+        set zone [expr {$zone + 0.8}]
+    }
+
+    # Replica: dummies, R common-source fingers (gate r), R cascode fingers (gate vb_cas), dummies
+    set x [put Q$stage gersa_mirror_replica$stage [expr {$zone + 0.6}] 0]
+    set last [expr {2 * $N + 2 * $R}]
+    slab Q$stage [span 0 [expr {$N - 1}]] [span 0 [expr {$N - 1}]]
+    slab Q$stage [span [expr {$N + 2 * $R + 1}] $last] [span [expr {$N + 2 * $R}] [expr {$last - 1}]]
+    set ground [expr {$N - 1}]
+    set between {}
+    set drains {}
+    for {set k 0} {$k <= $R} {incr k} {
+        if {($R - $k) % 2} { lappend ground [expr {$N + $k}] } else { lappend between [expr {$N + $k}] }
+    }
+    for {set k 1} {$k <= $R} {incr k} {
+        if {$k % 2} { lappend drains [expr {$N + $R + $k}] } else { lappend between [expr {$N + $R + $k}] }
+    }
+    lane Q$stage 1.4 $ground
+    lane Q$stage 0 $between
+    set joiner(r) [expr {[lindex [gate Q$stage $N] 0] - 0.6}]
+    set joiner(vb_cas) [expr {[lindex [gate Q$stage [expr {$N + 2 * $R - 1}]] 0] + 0.6}]
+    set y(r) [lane Q$stage -1.4 $drains [list $joiner(r) $strap(r$stage)]]
+
+    # Working gates to their joiners: metal2 along each contact row, metal3 across
+    foreach net {r vb_cas} first [list $N [expr {$N + $R}]] {
+        set rows {}
+        for {set finger $first} {$finger < $first + $R} {incr finger} {
+            lassign [gate Q$stage $finger] gx gy
+            set gy [expr {$gy + ($gy > 0 ? 0.025 : -0.025)}]
+            via 1 2 $gx $gy 0 0 0.05 0
+            area metal2 [expr {min($gx, $joiner($net)) - 0.18}] [expr {$gy - 0.13}] [expr {max($gx, $joiner($net)) + 0.18}] [expr {$gy + 0.13}]
+            lappend rows $gy
+        }
+        set rows [lsort -unique -real $rows]
+        if {$net eq "r"} { lappend rows $y(r) } else { lappend rows 0.7 }
+        strap $joiner($net) [tcl::mathfunc::min {*}$rows] [tcl::mathfunc::max {*}$rows] $rows
+    }
+
+    # Bias fingers' lanes: k to the middle resistor, kb to the boost resistors,
+    # vbb and vb_cas to their straps
+    set nominal [lindex [at R${stage}2 bottom] 0]
+    lane B$stage -1.4 {0} [list $nominal]
+    lane B$stage -0.7 {3 5}
+    lane B$stage 0 {2 4 6} [list $strap(vbb$stage)]
+    lane B$stage 0.7 {1} [list $strap(vb_cas$stage) $joiner(vb_cas)]
+    via 2 3 $strap(vb_cas$stage) 0.7
+
+    # Resistor heads: the nominal one's lower head on k, the boost ones' on a kb bar,
+    # every upper head on a vss bar
+    set low [expr {$band + 1.0}]
+    set k [expr {$band + 1.9}]
+    via 1 3 $nominal $k
+    strap $nominal -1.4 $k {-1.4}
+    foreach index {0 1 3 4} { via 1 2 [lindex [at R$stage$index bottom] 0] $low }
+    area metal2 [expr {[lindex [at R${stage}0 bottom] 0] - 0.18}] [expr {$low - 0.18}] \
+        [expr {[lindex [at R${stage}4 bottom] 0] + 0.18}] [expr {$low + 0.18}]
+    strap [x B$stage 4] -0.7 $low [list -0.7 $low]
+    set high [expr {[tcl::mathfunc::min {*}$tops] - 1.0}]
+    foreach index {0 1 2 3 4} { via 1 2 [lindex [at R$stage$index top] 0] $high }
+
+    # Fast-charge switch MFn, filter resistor RF and enable switch MEn
+    set x [put F$stage gersa_mirror_nfast [expr {$x + $gap}] 0]
+    riser [lindex [at F$stage top] 0] [frame F$stage] $bus(fast_charge)
+    lane F$stage -1.4 {0 2 4 6} [list [x Q$stage [lindex $drains end]]]
+    lane F$stage 1.4 {1 3 5}
+    set x [put RF$stage gersa_mirror_rf [expr {$x + $gap}] 0]
+    lassign [at RF$stage top] rx
+    via 1 2 $rx -1.4
+    area metal2 [x F$stage 6] -1.58 $rx -1.22
+    via 1 2 $rx 1.4
+    set x [put E$stage gersa_mirror_nenable [expr {$x + $gap}] 0]
+    riser [lindex [at E$stage top] 0] [frame E$stage] $bus(stage_enable)
+    lane E$stage 1.4 {0 2 4 6 8 10 12} [list [x F$stage 1]]
+    lane E$stage -0.7 {1 3 5 7 9 11} [list $strap(vb_cs$stage)]
+    via 2 3 $strap(vb_cs$stage) -0.7
+    via 2 3 $strap(vbb$stage) 0
+    via 2 3 $strap(r$stage) -1.4
+
+    # Rings to the vss rail
+    foreach key [list B$stage Q$stage F$stage RF$stage E$stage] {
+        lassign [at $key ring] x1 - x2
+        tie $key [expr {($x1 + $x2) / 2.0}] $rail(vss)
+    }
+
+    # Pull-downs and MEd in the small row, each dropped onto its net's lane
+    set fnet [x E$stage 1]
+    set columns [list \
+        Zvbcas$stage [x Q$stage [expr {$N / 2}]] -1 power_down 3 0.7 \
+        Zr$stage [x Q$stage [expr {$N + 2 * $R + $N / 2}]] -1 power_down 3 $y(r) \
+        Zf$stage [expr {$fnet - 0.72}] 1 power_down 4 {} \
+        Zvbcs$stage [x E$stage 10] -1 power_down 3 -0.7 \
+        Ed$stage [expr {[x E$stage 10] + 2.4}] -1 seb 2 {}]
+    foreach {key centre side input to lane} $columns {
+        set cell [expr {$input eq "seb" ? "gersa_mirror_n1" : "gersa_mirror_n042"}]
+        lassign [dict get $shape($cell) ring] rx1
+        put $key $cell [expr {$centre + $rx1}] $small
+        set drain($key) [small $key $side $bus($input) $rail(small) $to]
+        if {$lane ne ""} { strap $drain($key) $lane $small [list $lane] }
+    }
+    area metal2 [expr {$drain(Zvbcs$stage) - 0.18}] [expr {$small - 0.18}] [expr {$drain(Ed$stage) + 0.18}] [expr {$small + 0.18}]
+
+    # Filter MIMs after the straps, on the band
+    set extent [dict get $shape(gersa_mirror_cf$stage) extent]
+    set right [put C$stage gersa_mirror_cf$stage [expr {$strap(vb_cs$stage) + 2.0}] [expr {$band - [lindex $extent 1]}]]
+
+    # The generator joins a MIM array's rows but not its columns. f comes up from
+    # the enable switch on metal4 to a bar below the array, and every column's
+    # top plate joins that bar through its own metal4 stub, which leaves the
+    # plate 10.8 um in from the column's edge. The bar stays 0.34 um clear of the
+    # bottom plates' metal4 edge strips.
+    lassign [at C$stage extent] mx1 my1 mx2 my2
+    lassign [at C$stage plate] px1 - px2
+    set pitch [expr {$filters($stage) > 2 ? ($px2 - $px1 - 21.6) / ($filters($stage) / 2 - 1) : 0}]
+    set stubs {}
+    for {set count 0} {$count < $filters($stage) / 2} {incr count} {
+        lappend stubs [expr {$px1 + 10.8 + $count * $pitch}]
+    }
+    set fplate [lindex $stubs 0]
+    via 2 4 $fnet 1.4 0.4 0.4
+    set jog [expr {$my1 - 0.6}]
+    area metal4 [expr {$fnet - 0.26}] 1.4 [expr {$fnet + 0.26}] [expr {$jog + 0.26}]
+    area metal4 [expr {min($fnet, $fplate) - 0.26}] [expr {$jog - 0.26}] [expr {max($fnet, [lindex $stubs end]) + 0.26}] [expr {$jog + 0.26}]
+    foreach stub $stubs {
+        area metal4 [expr {$stub - 0.26}] [expr {$jog - 0.26}] [expr {$stub + 0.26}] [expr {$my1 + 0.1}]
+    }
+
+    # vss: a metal3 bar joins the columns' bottom plates along the bottom, a
+    # metal3 strip up the array's left edge takes them to the metal2 bar on the
+    # resistors' upper heads, and that bar goes to the strap
+    lassign [at C$stage bottomplate] - by1
+    area metal3 $mx1 [expr {$by1 - 0.3}] $mx2 [expr {$by1 + 0.14}]
+    area metal3 [expr {$mx1 - 0.8}] [expr {$by1 - 0.3}] [expr {$mx1 + 0.1}] [expr {max($high, $my2) + 0.3}]
+    via 2 3 [expr {$mx1 - 0.4}] $high
+    area metal2 [expr {$vss($stage) - 0.2}] [expr {$high - 0.18}] [expr {$mx1 - 0.2}] [expr {$high + 0.18}]
+    strap $vss($stage) $rail(vss) $high [list $rail(vss) $rail(small) $high]
+
+    # PMOS halves: MCs and MCtp over the resistors, MFp and MEp over the MIMs
+    set x [put S$stage gersa_mirror_pboost [expr {$left + 1.5}] $row]
+    riser [lindex [at S$stage top] 0] [frame S$stage] $bus(fcb)
+    set boost($stage) [lane S$stage -2.1 {0 2}]
+    lane S$stage -1.4 {1} [list $strap(vbb$stage)]
+    set x [put T$stage gersa_mirror_p8 [expr {$x + $gap}] $row]
+    riser {*}[at T$stage top] $bus(fcb)
+    lassign [at T$stage bottom] gx gy
+    area metal1 [expr {$gx - 0.2}] [expr {$gy - 0.115}] [expr {$gx + 0.2}] [expr {$gy + 0.115}]
+    lane T$stage -0.7 {0} [list $strap(vb_cas$stage)]
+    lane T$stage -1.4 {1} [list [x S$stage 1]]
+    set x [put PF$stage gersa_mirror_pfast $mx1 $row]
+    riser [lindex [at PF$stage top] 0] [frame PF$stage] $bus(fcb)
+    lane PF$stage 0 {0 2 4 6} [list $strap(r$stage)]
+    lane PF$stage 0.7 {1 3 5}
+    set x [put PE$stage gersa_mirror_penable [expr {$x + $gap}] $row]
+    riser [lindex [at PE$stage top] 0] [frame PE$stage] $bus(seb_top)
+    lane PE$stage 0.7 {0 2 4 6 8 10 12} [list [x PF$stage 5] $fplate]
+    lane PE$stage 1.4 {1 3 5 7 9 11} [list $strap(vb_cs$stage)]
+    via 2 4 $fplate [expr {$row + 0.7}] 0.4 0.4
+    area metal4 [expr {$fplate - 0.26}] [expr {$my2 - 0.1}] [expr {$fplate + 0.26}] [expr {$row + 0.7}]
+    foreach key [list S$stage T$stage PF$stage PE$stage] {
+        lassign [at $key ring] x1 - x2
+        tie $key [expr {($x1 + $x2) / 2.0}] $rail(switches)
+    }
+    lassign [at S$stage well] x1 y1
+    lassign [at PE$stage well] - y2 x2 y3
+    area nwell $x1 $y2 $x2 $y3
+    set bs($stage) [x S$stage 0]
+
+    set left [expr {max($mx2, $x) + 2 * $gap}]
+}
+set right [expr {$left - 2 * $gap}]
+
+# PMOS current sources in one row, common-centroid about the middle unit of the
+# driver's replica source, each drain on its own lane and every gate on iref
 set half {F G F G F G F G D E A C B C A C B C C}
-set order [concat $half C [lreverse $half]]
 array set source {
     A {pd iref} B {pr r1} C {pr r2} D {pc vb_cas1} E {pc vb_cas2} F {pc bs1} G {pc bs2}
 }
-set x $left
-foreach letter $order {
-    lassign $source($letter) cell drain
-    set x [mos d gersa_mirror_$cell $x [list vdd $drain iref vdd]]
-}
-set rowright(d) $x
-
-# One n-well under each PMOS row
-foreach row {c d} cells {{p96 p192 p16 p8 p1 p084} {pd pr pc}} {
-    set y1 1e9
-    set y2 -1e9
-    foreach cell $cells {
-        lassign [dict get $shape(gersa_mirror_$cell) well] wx1 wy1 wx2 wy2
-        set y1 [expr {min($y1, $wy1)}]
-        set y2 [expr {max($y2, $wy2)}]
-    }
-    area nwell [expr {$left - 0.5}] [expr {$rowy($row) + $y1}] [expr {$rowright($row) - $gap + 0.5}] [expr {$rowy($row) + $y2}]
-}
-
-# Channel tracks on metal3: one track for each net on each side of a row
-set pitch 0.9
-foreach row {a b c d} {
-    set top -1e9
-    set bottom 1e9
-    foreach stub $stubs {
-        lassign $stub srow net sx sy direction
-        if {$srow ne $row} continue
-        set top [expr {max($top, $sy)}]
-        set bottom [expr {min($bottom, $sy)}]
-    }
-    set edge($row,up) [expr {$top + 1.6}]
-    set edge($row,down) [expr {$bottom - 1.6}]
-}
-foreach row {a b c d} {
-    foreach direction {up down} {
-        set nets {}
-        foreach stub $stubs {
-            lassign $stub srow net sx sy sdir
-            if {$srow eq $row && $sdir eq $direction && [lsearch -exact $nets $net] < 0} {
-                lappend nets $net
-            }
-        }
-        # vss and the filter nets take the tracks next to the MIM band
-        if {"$row,$direction" in {b,up c,down}} {
-            foreach net {vss f1 f2} {
-                if {$net in $nets} {
-                    set nets [concat [lsearch -all -inline -not -exact $nets $net] $net]
-                }
-            }
-        }
-        set sign [expr {$direction eq "up" ? 1 : -1}]
-        set index 0
-        foreach net $nets {
-            set track($row,$direction,$net) [expr {$edge($row,$direction) + $sign * $index * $pitch}]
-            incr index
-        }
-    }
-}
-
-# Report the space between each pair of facing channels
-foreach {lower upper} {a b b c c d} {
-    set high -1e9
-    set low 1e9
-    foreach key [array names track $lower,up,*] { set high [expr {max($high, $track($key))}] }
-    foreach key [array names track $upper,down,*] { set low [expr {min($low, $track($key))}] }
-    set space($lower$upper) [list $high $low]
-    puts [format "gersa_mirror: rows %s and %s, channels %.2f to %.2f um" $lower $upper $high $low]
-    if {$low - $high < 1.0} {
-        puts "gersa_mirror: channels of rows $lower and $upper overlap"
-    }
-}
-
-# Stubs on metal2 into their tracks
-foreach stub $stubs {
-    lassign $stub row net sx sy direction
-    set ty $track($row,$direction,$net)
-    area metal2 [expr {$sx - 0.18}] [expr {min($sy, $ty) - 0.18}] [expr {$sx + 0.18}] [expr {max($sy, $ty) + 0.18}]
-    via 2 $sx $ty
-    set key $row,$direction,$net
-    if {![info exists reach($key)]} {
-        set start($key) $sx
-        set reach($key) $sx
-    }
-    set start($key) [expr {min($start($key), $sx)}]
-    set reach($key) [expr {max($reach($key), $sx)}]
-}
-
-# MIM band between the switch rows, f1 units over stage 1 and f2 units
-# over stage 2. The bottom plate stays clear of the metal3 tracks, so it
-# leaves on the generator's metal4 edge strip.
-lassign $space(bc) high low
-set mimy [expr {($high + $low) / 2.0}]
-if {$low - $high < 25.0} {
-    puts "gersa_mirror: MIM band of [expr {$low - $high}] um is too narrow"
-}
 set index 0
-foreach net {f1 f1 f2 f2 f2 f2} {
-    set mx [expr {$left + 12.0 + $index * $mimpitch}]
-    place gersa_mirror_cf $mx $mimy
-
-    # Join the top plate to the filter tracks below and above
-    set tx [expr {$mx - 5.0}]
-    foreach key [list b,up,$net c,down,$net] plate [list [expr {$mimy - 5.0}] [expr {$mimy + 5.0}]] {
-        set ty $track($key)
-        area metal4 [expr {$tx - 0.25}] [expr {min($ty, $plate) - 0.25}] [expr {$tx + 0.25}] [expr {max($ty, $plate) + 0.25}]
-        via 3 $tx $ty
-        set start($key) [expr {min($start($key), $tx)}]
-        set reach($key) [expr {max($reach($key), $tx)}]
-    }
-
-    # Take the bottom plate down to the vss track
-    set bx [expr {$mx + 11.67}]
-    set ty $track(b,up,vss)
-    area metal4 [expr {$bx - 0.24}] [expr {$ty - 0.25}] [expr {$bx + 0.24}] [expr {$mimy - 10.0}]
-    via 3 $bx $ty
-    set reach(b,up,vss) [expr {max($reach(b,up,vss), $bx)}]
+foreach net {vdd iref r1 r2 vb_cas1 vb_cas2 bs1 bs2} {
+    set y($net) [expr {$sources - 0.4 - 0.8 * $index}]
+    set reach($net) {}
     incr index
 }
-
-# Spines on metal4 at the left edge for every net but the filter nets,
-# whose tracks join only through the MIM top plates
-set spines {}
-foreach key [lsort [array names track]] {
-    set net [lindex [split $key ,] 2]
-    if {$net ni $spines && $net ni {f1 f2}} {
-        lappend spines $net
-    }
-}
-set ports {vdd vss iref power_down fast_charge stage_enable vb_cs1 vb_cas1 vb_cs2 vb_cas2}
+set x $column
 set index 0
-foreach net $spines {
-    set spine($net) [expr {1.5 + $index * 1.2}]
+foreach letter [concat $half C [lreverse $half]] {
+    lassign $source($letter) cell net
+    set y2 [lindex [dict get $shape(gersa_mirror_$cell) strips] 0 2]
+    set x [expr {[put U$index gersa_mirror_$cell $x [expr {$sources - $y2}]] + 0.5}]
+    foreach strip {0 1} lane [list vdd $net] {
+        via 1 2 [x U$index $strip] $y($lane)
+        lappend reach($lane) [x U$index $strip]
+    }
+    lassign [at U$index ring] x1 - x2
+    tie U$index [expr {($x1 + $x2) / 2.0}] $rail(sources)
     incr index
 }
-puts [format "gersa_mirror: %d spines, the last at %.2f um" [llength $spines] $spine([lindex $spines end])]
+set last [expr {$index - 1}]
+set gates [expr {[lindex [at U0 top] 1]}]
+area metal1 [lindex [at U0 top] 0] [expr {$gates - 0.115}] [expr {$x + 0.5}] [expr {$gates + 0.115}]
+area metal1 [expr {$x + 0.2}] $y(iref) [expr {$x + 0.5}] [expr {$gates + 0.115}]
+via 1 2 [expr {$x + 0.35}] $y(iref)
+lappend reach(iref) [expr {$x + 0.35}]
+set low {}
+set high {}
+for {set index 0} {$index <= $last} {incr index} {
+    lassign [at U$index well] - y1 - y2
+    lappend low $y1
+    lappend high $y2
+}
+area nwell [lindex [at U0 well] 0] [tcl::mathfunc::min {*}$low] [lindex [at U$last well] 2] [tcl::mathfunc::max {*}$high]
 
-# Filter tracks between their end stubs
-foreach net {f1 f2} {
-    foreach key [array names track *,$net] {
-        area metal3 [expr {$start($key) - 0.22}] [expr {$track($key) - 0.22}] [expr {$reach($key) + 0.22}] [expr {$track($key) + 0.22}]
-    }
+# Straps of each stage up to the switches, the sources and the top edge
+foreach stage {1 2} {
+    strap $strap(vbb$stage) 0 [expr {$row - 1.4}] [list [expr {$row - 1.4}]]
+    strap $strap(vb_cas$stage) 0.7 $edge [list [expr {$row - 0.7}] $y(vb_cas$stage)]
+    strap $strap(r$stage) -1.4 $y(r$stage) [list $row $y(r$stage)]
+    strap $strap(vb_cs$stage) -0.7 $edge [list [expr {$row + 1.4}]]
+    strap $bs($stage) $boost($stage) $y(bs$stage) [list $boost($stage) $y(bs$stage)]
+    foreach net {vb_cas r bs} { lappend reach($net$stage) [expr {$net eq "bs" ? $bs($stage) : $strap($net$stage)}] }
+    pin vb_cas$stage metal3 [expr {$strap(vb_cas$stage) - 0.2}] [expr {$edge - 0.5}] [expr {$strap(vb_cas$stage) + 0.2}] [expr {$edge + 0.2}]
+    pin vb_cs$stage metal3 [expr {$strap(vb_cs$stage) - 0.2}] [expr {$edge - 0.5}] [expr {$strap(vb_cs$stage) + 0.2}] [expr {$edge + 0.2}]
 }
 
-# Tracks from their spine to their last stub, with a via onto the spine
-set height -1e9
-foreach key [array names track] {
-    set height [expr {max($height, $track($key) + 1.5)}]
-}
-foreach net $spines {
-    set low 1e9
-    set high -1e9
-    foreach key [array names track *,$net] {
-        set ty $track($key)
-        area metal3 [expr {$spine($net) - 0.22}] [expr {$ty - 0.22}] [expr {$reach($key) + 0.22}] [expr {$ty + 0.22}]
-        via 3 $spine($net) $ty
-        set low [expr {min($low, $ty)}]
-        set high [expr {max($high, $ty)}]
-    }
-    if {$net in $ports} {
-        set high $height
-    }
-    area metal4 [expr {$spine($net) - 0.25}] [expr {$low - 0.25}] [expr {$spine($net) + 0.25}] [expr {$high + 0.25}]
+# Control straps: fcb and seb up to their buses, iref from MDU to the sources'
+# lane and the top edge, vdd at the left edge from every vdd rail to the top
+strap $middle(fcb) $small $bus(fcb) [list $small $bus(fcb)]
+strap $middle(seb) $small $bus(seb_top) [list $small $bus(seb) $bus(seb_top)]
+strap $drain(MDU) $small $edge [list $y(iref)]
+lappend reach(iref) $drain(MDU)
+set supply 0.6
+strap $supply $rail(control) $edge [list $rail(control) $rail(switches) $rail(sources) $y(vdd)]
+lappend reach(vdd) $supply
+
+# Source lanes, each from its strap to its last unit
+foreach net [array names reach] {
+    area metal2 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.18}] [expr {$y($net) - 0.18}] \
+        [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.18}] [expr {$y($net) + 0.18}]
 }
 
-# Ports on the top edge of their spines
-foreach net $ports {
-    pin $net metal4 [expr {$spine($net) - 0.25}] [expr {$height - 0.5}] [expr {$spine($net) + 0.25}] [expr {$height + 0.25}]
+# Buses and rails across the block
+set end [expr {max($right, $x)}]
+foreach {name y1 x1 x2} [list \
+    fast_charge $bus(fast_charge) 0 $end  stage_enable $bus(stage_enable) 0 $end \
+    power_down $bus(power_down) 0 $end  seb $bus(seb) $middle(seb) $end \
+    fcb $bus(fcb) $middle(fcb) $end  seb_top $bus(seb_top) $middle(seb) $end] {
+    area metal2 $x1 [expr {$y1 - 0.2}] $x2 [expr {$y1 + 0.2}]
+}
+foreach {name x1} [list vss 0 small 2.0 control $supply switches $supply sources $supply] {
+    set x2 [expr {$name eq "control" ? $drain(MIsebp) + 1.0 : $end}]
+    # The two small-row rails are 0.4 um high, the others 0.8 um
+    set half [expr {$name in {small control} ? 0.2 : 0.4}]
+    area metal2 [expr {$x1 - 0.2}] [expr {$rail($name) - $half}] $x2 [expr {$rail($name) + $half}]
 }
 
-# Save and write before the DRC run, because loading the DRC style drops the RPM layer from a later GDS
+# Ports
+foreach net {fast_charge stage_enable power_down} {
+    pin $net metal2 0 [expr {$bus($net) - 0.2}] 0.4 [expr {$bus($net) + 0.2}]
+}
+pin vss metal2 0 [expr {$rail(vss) - 0.4}] 0.4 [expr {$rail(vss) + 0.4}]
+pin vdd metal3 [expr {$supply - 0.2}] [expr {$edge - 0.5}] [expr {$supply + 0.2}] [expr {$edge + 0.2}]
+pin iref metal3 [expr {$drain(MDU) - 0.2}] [expr {$edge - 0.5}] [expr {$drain(MDU) + 0.2}] [expr {$edge + 0.2}]
+
 save gersa_mirror
-gds write gersa_mirror.gds
-
-# Check
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "gersa_mirror DRC errors: [drc list count total]"
-puts [drc listall why]
+finish gersa_mirror
 quit -noprompt

@@ -972,3 +972,80 @@ C {devices/lab_pin.sym} -20 3910 0 0 {name=l204 lab=power_down}
 C {devices/lab_pin.sym} 20 3940 0 1 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 20 3910 0 1 {name=l206 lab=vss}
 T {pull-down, no DC load} -60 3950 0 0 0.2 0.2 {}
+T {Replica dummies} -100 4170 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4270 0 0 {name=MR1edge
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 4240 0 1 {name=l207 lab=r1}
+C {devices/lab_pin.sym} -20 4270 0 0 {name=l208 lab=vss}
+C {devices/lab_pin.sym} 20 4300 0 1 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 20 4270 0 1 {name=l210 lab=vss}
+T {dummy gate beside the last replica strip, on r1} -60 4310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 4270 0 0 {name=MR1dummy[14:0]
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 4240 0 1 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 340 4270 0 0 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 380 4300 0 1 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 380 4270 0 1 {name=l214 lab=vss}
+T {the other dummy gates of the stage 1 replica strip} 300 4310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 4270 0 0 {name=MR2edge
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 4240 0 1 {name=l215 lab=r2}
+C {devices/lab_pin.sym} 700 4270 0 0 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 740 4300 0 1 {name=l217 lab=vss}
+C {devices/lab_pin.sym} 740 4270 0 1 {name=l218 lab=vss}
+T {dummy gate beside the last replica strip, on r2} 660 4310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 4270 0 0 {name=MR2dummy[30:0]
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 4240 0 1 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 1060 4270 0 0 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 1100 4300 0 1 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 1100 4270 0 1 {name=l222 lab=vss}
+T {the other dummy gates of the stage 2 replica strip} 1020 4310 0 0 0.2 0.2 {}
