@@ -545,7 +545,9 @@ strap $middle(seb) $small $bus(seb_top) [list $small $bus(seb) $bus(seb_top)]
 strap $drain(MDU) $small $edge [list $y(iref)]
 lappend reach(iref) $drain(MDU)
 set supply 0.6
-strap $supply $rail(control) $edge [list $rail(control) $rail(switches) $rail(sources) $y(vdd)]
+strap $supply $rail(control) $edge [list $rail(control) $rail(switches) $rail(sources)]
+# Two cuts onto the sources' lane, which takes all of the sources' 0.56 mA at ff 85 C
+via 2 3 $supply $y(vdd) 0.8 0.28
 lappend reach(vdd) $supply
 
 # Source lanes, each from its strap to its last unit
