@@ -11,17 +11,14 @@ foreach stale [glob -nocomplain gersa_mirror.mag gersa_mirror_*.mag gersa_mirror
 source [file join $here draw.tcl]
 
 # Replica fingers of each stage, 1:40 of its 40 and 120 RF fingers
-set replicas(1) 1
-set replicas(2) 3
+array set replicas {1 1 2 3}
 
-# Dummy gates on each side of the replica fingers: enough that the outer replica
+# Dummy gates on each side of the replica fingers, enough that the outer replica
 # finger's 1/(sa + l/2) + 1/(sb + l/2) is within 0.04 per um of its RF array's mean
-set dummies(1) 8
-set dummies(2) 16
+array set dummies {1 8 2 16}
 
 # Filter MIM units of each stage, in columns of two
-set filters(1) 2
-set filters(2) 4
+array set filters {1 2 2 4}
 
 # Kit devices
 set nfet sky130_fd_pr__nfet_01v8
@@ -33,26 +30,22 @@ foreach stage {1 2} {
     device gersa_mirror_cf$stage sky130_fd_pr__cap_mim_m3_1 [list w 22 l 22 nx [expr {$filters($stage) / 2}] ny 2]
 }
 foreach {name type params} [list \
-    bias $nfet {w 4 l 0.15 nf 6} \
-    nfast $nfet {w 8 l 0.15 nf 6} \
-    nenable $nfet {w 8 l 0.15 nf 12} \
-    n1 $nfet {w 1 l 0.15 nf 1} \
-    n042 $nfet {w 0.42 l 0.15 nf 1} \
-    pfast $pfet {w 16 l 0.15 nf 6} \
-    penable $pfet {w 16 l 0.15 nf 12} \
-    pboost $pfet {w 8 l 0.15 nf 2} \
-    p8 $pfet {w 8 l 0.15 nf 1} \
-    p1 $pfet {w 1 l 0.15 nf 1} \
-    p084 $pfet {w 0.84 l 0.15 nf 1} \
-    pd $pfet {w 12.8 l 0.5 nf 1} \
-    pr $pfet {w 6.9 l 0.5 nf 1} \
-    pc $pfet {w 8 l 0.5 nf 1} \
-    rc1 $poly {w 0.69 l 30.7} \
-    rc2 $poly {w 0.69 l 46} \
-    rb1 $poly {w 0.69 l 31} \
-    rb2 $poly {w 0.69 l 46.35} \
+    bias $nfet {w 4 l 0.15 nf 6}  nfast $nfet {w 8 l 0.15 nf 6}  nenable $nfet {w 8 l 0.15 nf 12} \
+    n1 $nfet {w 1 l 0.15 nf 1}  n042 $nfet {w 0.42 l 0.15 nf 1} \
+    pfast $pfet {w 16 l 0.15 nf 6}  penable $pfet {w 16 l 0.15 nf 12}  pboost $pfet {w 8 l 0.15 nf 2} \
+    p8 $pfet {w 8 l 0.15 nf 1}  p1 $pfet {w 1 l 0.15 nf 1}  p084 $pfet {w 0.84 l 0.15 nf 1} \
+    pd $pfet {w 12.8 l 0.5 nf 1}  pr $pfet {w 6.9 l 0.5 nf 1}  pc $pfet {w 8 l 0.5 nf 1} \
+    rc1 $poly {w 0.69 l 30.7}  rc2 $poly {w 0.69 l 46}  rb1 $poly {w 0.69 l 31}  rb2 $poly {w 0.69 l 46.35} \
     rf sky130_fd_pr__res_high_po_0p35 {w 0.35 l 0.8}] {
     device gersa_mirror_$name $type [dict merge $params {viagb 100}]
+}
+
+# Paint a bar from x1 to x2 centred on y, h high, and a post from y1 to y2 centred on x, w wide
+proc bar {layer x1 x2 y h} {
+    area $layer [expr {min($x1, $x2)}] [expr {$y - $h / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $h / 2.0}]
+}
+proc post {layer x y1 y2 w} {
+    area $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
 }
 
 # Place a cell with its ring's left edge (a MIM's own edge) at x and its origin
@@ -87,25 +80,24 @@ proc gate {key i} {
 proc lane {key dy strips {reach {}}} {
     lassign $::at($key) cell cx cy
     set y [expr {$cy + $dy}]
-    set xs $reach
     foreach index $strips {
-        lappend xs [x $key $index]
+        lappend reach [x $key $index]
         # 0.03 um of growth across, because the strips are 0.48 um apart
-        via 1 2 [lindex $xs end] $y 0 0 0.03 0.05
+        via 1 2 [lindex $reach end] $y 0 0 0.03 0.05
     }
-    area metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.18}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.18}]
+    bar metal2 [expr {[tcl::mathfunc::min {*}$reach] - 0.16}] [expr {[tcl::mathfunc::max {*}$reach] + 0.16}] $y 0.36
     return $y
 }
 
 # Metal3 strap at x from y1 to y2, with a via onto the metal2 below at each tap
 proc strap {x y1 y2 {taps {}}} {
-    area metal3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+    post metal3 $x [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] 0.4
     foreach y $taps { via 2 3 $x $y }
 }
 
 # Metal1 riser from a gate contact at x y up to a metal2 bus at height bus
 proc riser {x y bus} {
-    area metal1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$bus + 0.18}]
+    post metal1 $x $y [expr {$bus + 0.18}] 0.29
     via 1 2 $x $bus
 }
 
@@ -117,22 +109,20 @@ proc frame {key} {
     set right [expr {[x $key end] + 0.55}]
     set top [expr {$cy + [lindex [dict get $::shape($cell) top] 0 1]}]
     set bottom [expr {$cy + [lindex [dict get $::shape($cell) bottom] 0 1]}]
-    foreach y [list $top $bottom] {
-        area metal1 $left [expr {$y - 0.115}] $right [expr {$y + 0.115}]
-    }
+    foreach y [list $top $bottom] { bar metal1 $left $right $y 0.23 }
     # Side bars 0.16 um clear of the outer strips' vias
-    foreach x [list $left [expr {$right - 0.23}]] {
-        area metal1 $x [expr {$bottom - 0.115}] [expr {$x + 0.23}] [expr {$top + 0.115}]
+    foreach x [list [expr {$left + 0.115}] [expr {$right - 0.115}]] {
+        post metal1 $x [expr {$bottom - 0.115}] [expr {$top + 0.115}] 0.23
     }
     return $top
 }
 
-# Tie a ring's bottom metal1 at x down to a metal2 rail at height rail
-proc tie {key x rail} {
-    lassign $::at($key) cell cx cy
-    set y [expr {$cy + [lindex [dict get $::shape($cell) ring] 1] + 0.085}]
-    via 1 2 $x $y
-    area metal2 [expr {$x - 0.18}] [expr {min($y, $rail) - 0.18}] [expr {$x + 0.18}] [expr {max($y, $rail) + 0.18}]
+# Tie a ring's bottom metal1 at its middle down to a metal2 rail at height rail
+proc tie {key rail} {
+    lassign [at $key ring] x1 y1 x2
+    set x [expr {($x1 + $x2) / 2.0}]
+    via 1 2 $x [expr {$y1 + 0.085}]
+    post metal2 $x [expr {$rail - 0.18}] [expr {$y1 + 0.265}] 0.36
 }
 
 # A one-finger device of 1 um or less: the source on a metal1 tab to its ring,
@@ -141,38 +131,31 @@ proc tie {key x rail} {
 # side is the drain's side, -1 left or 1 right.
 proc small {key side bus rail to} {
     lassign $::at($key) cell cx cy
-    lassign [dict get $::shape($cell) ring] rx1 ry1
-    # The tabs sit 0.5 um out from the strips, clear of the gate contacts
-    foreach sign [list [expr {-$side}] $side] {
-        set tab [expr {$cx + $sign * 0.72}]
-        area metal1 [expr {min($tab, $cx + $sign * 0.22) - 0.115}] [expr {$cy - 0.115}] \
-            [expr {max($tab, $cx + $sign * 0.22) + 0.115}] [expr {$cy + 0.115}]
-    }
-    set source [expr {$cx - $side * 0.72}]
-    area metal1 [expr {$source - 0.115}] [expr {$cy + $ry1}] [expr {$source + 0.115}] $cy
+    set ring [expr {$cy + [lindex [dict get $::shape($cell) ring] 1]}]
     set drain [expr {$cx + $side * 0.72}]
+    set source [expr {$cx - $side * 0.72}]
+    # The tabs sit 0.5 um out from the strips, clear of the gate contacts
+    bar metal1 [expr {$drain + $side * 0.115}] [expr {$cx + $side * 0.105}] $cy 0.23
+    bar metal1 [expr {$source - $side * 0.115}] [expr {$cx - $side * 0.105}] $cy 0.23
+    post metal1 $source $ring $cy 0.23
     via 1 $to $drain $cy
-    if {$to > 3} {
-        # Metal3 grown to its least area
-        area metal3 [expr {$drain - 0.25}] [expr {$cy - 0.25}] [expr {$drain + 0.25}] [expr {$cy + 0.25}]
-    }
-    set ring [expr {$cy + $ry1 + 0.085}]
-    area metal1 [expr {$cx - 0.115}] [expr {$rail - 0.18}] [expr {$cx + 0.115}] $ring
+    # Metal3 grown to its least area
+    if {$to > 3} { bar metal3 [expr {$drain - 0.25}] [expr {$drain + 0.25}] $cy 0.5 }
+    post metal1 $cx [expr {$rail - 0.18}] [expr {$ring + 0.085}] 0.23
     via 1 2 $cx $rail
 
     # Grow the unused lower gate contact to the least metal1 area
     lassign [at $key bottom] gx gy
-    area metal1 [expr {$gx - 0.145}] [expr {$gy - 0.2}] [expr {$gx + 0.145}] [expr {$gy + 0.115}]
+    post metal1 $gx [expr {$gy - 0.2}] [expr {$gy + 0.115}] 0.29
 
-    # The gate's via sits 0.12 um out from its contact, clear of the strip ends
+    # Above, a riser; below, a metal3 drop from a via 0.12 um out from the contact, clear of the strip ends
     lassign [at $key top] gx gy
     if {$bus eq ""} {
-        return $drain
     } elseif {$bus > $cy} {
         riser $gx $gy $bus
     } else {
         set gy [expr {$gy + 0.12}]
-        area metal1 [expr {$gx - 0.145}] [expr {$gy - 0.235}] [expr {$gx + 0.145}] [expr {$gy + 0.18}]
+        post metal1 $gx [expr {$gy - 0.235}] [expr {$gy + 0.18}] 0.29
         via 1 3 $gx $gy
         strap $gx $bus $gy [list $bus]
     }
@@ -220,23 +203,18 @@ proc slab {key strips fingers} {
 load gersa_mirror
 select top cell
 
-# Heights of the lower rows: the NMOS row's centre line at 0 with its lanes
-# 0.7 um apart, its vss rail below the 8 um devices' rings, its gate buses
-# above them, then the small NMOS row with its rails and buses
-set rail(vss) -6.0
-set bus(fast_charge) 5.6
-set bus(stage_enable) 6.3
-set rail(control) 7.0
-set rail(small) 7.7
+# Lower rows: the NMOS row's centre line at 0 with its lanes 0.7 um apart, the
+# vss rail 1.1 um below its 8 um devices' rings, its gate buses 0.7 um apart
+# above them, the small row's two rails between them and the small row, whose
+# buses lead up to the MIM band
+array set rail {vss -6.0 control 7.0 small 7.7}
+array set bus {fast_charge 5.6 stage_enable 6.3 power_down 11.5 seb 12.3 none {}}
 set small 9.6
-set bus(power_down) 11.5
-set bus(seb) 12.3
-set bus(none) {}
 set band 13.5
 set gap 1.6
 
-# Control column: inverters with MDU in the small row, each output joined
-# between its two halves, the PMOS in two n-well islands
+# Control column: the inverters and MDU in the small row, the PMOS in two
+# n-well islands, each output joined between its two halves
 set x 2.0
 foreach {key cell side input supply to} {
     MDU p1 -1 none control 3  MIpdbp p084 1 power_down control 2
@@ -250,31 +228,27 @@ foreach {key cell side input supply to} {
     set x [expr {$right + ($key in {MIpdbp MIsebp} ? 2 * $gap : 0.6)}]
 }
 foreach {p n} {MIpdbp MIpdbn MIfcbn MIfcbp MIsebp MIsebn} {
-    area metal2 [expr {min($drain($p), $drain($n)) - 0.18}] [expr {$small - 0.18}] \
-        [expr {max($drain($p), $drain($n)) + 0.18}] [expr {$small + 0.18}]
+    bar metal2 [expr {$drain($p) - 0.18}] [expr {$drain($n) + 0.18}] $small 0.36
     set middle([string range $p 2 4]) [expr {($drain($p) + $drain($n)) / 2.0}]
 }
-foreach island {{MDU MIpdbp} {MIfcbp MIsebp}} {
-    lassign [at [lindex $island 0] well] x1 y1
-    lassign [at [lindex $island 1] well] - - x2 y2
-    area nwell $x1 $y1 $x2 $y2
+foreach {first second} {MDU MIpdbp MIfcbp MIsebp} {
+    area nwell {*}[lrange [at $first well] 0 1] {*}[lrange [at $second well] 2 3]
 }
 
 # MDU's gate from the pdb link over the top of MIpdbp
 lassign [at MDU top] gx gy
 set gy [expr {$gy + 0.12}]
 via 1 2 $gx $gy
-area metal2 [expr {$gx - 0.18}] [expr {$gy - 0.18}] [expr {$middle(pdb) + 0.18}] [expr {$gy + 0.18}]
-area metal2 [expr {$middle(pdb) - 0.18}] $small [expr {$middle(pdb) + 0.18}] [expr {$gy + 0.18}]
-set column $x
+bar metal2 [expr {$gx - 0.18}] [expr {$middle(pdb) + 0.18}] $gy 0.36
+post metal2 $middle(pdb) $small [expr {$gy + 0.18}] 0.36
 
-# Heights of the upper rows: the PMOS switches over the band with their vdd
-# rail below and gate buses above, then the current sources with their strips'
-# tops in line and their vdd rail below the longest ones
+# Upper rows: the PMOS switches 2.4 um over the band with their vdd rail
+# between, their gate buses 0.9 um over their rings, then the current sources
+# with their strips' tops in line and their vdd rail 0.7 um below the longest
 set top $band
-foreach cell {rb2 rc2 cf2} {
-    set box [dict get $shape(gersa_mirror_$cell) [expr {$cell eq "cf2" ? "extent" : "ring"}]]
-    set top [expr {max($top, $band + [lindex $box 3] - [lindex $box 1])}]
+foreach {cell kind} {rb2 ring rc2 ring cf2 extent} {
+    lassign [dict get $shape(gersa_mirror_$cell) $kind] - y1 - y2
+    set top [expr {max($top, $band + $y2 - $y1)}]
 }
 set rail(switches) [expr {$top + 1.2}]
 set row [expr {$rail(switches) + 1.2 - [lindex [dict get $shape(gersa_mirror_penable) ring] 1]}]
@@ -298,17 +272,15 @@ foreach stage {1 2} {
     set x [expr {$left + 1.5}]
     set tops {}
     foreach index {0 1 2 3 4} cell [list rb$stage rb$stage rc$stage rb$stage rb$stage] {
-        set ring [dict get $shape(gersa_mirror_$cell) ring]
-        set x [expr {[put R$stage$index gersa_mirror_$cell $x [expr {$band - [lindex $ring 1]}]] + 0.4}]
-        lappend tops [expr {$band - [lindex $ring 1] + [lindex $ring 3]}]
+        lassign [dict get $shape(gersa_mirror_$cell) ring] - y1 - y2
+        set x [expr {[put R$stage$index gersa_mirror_$cell $x [expr {$band - $y1}]] + 0.4}]
+        lappend tops [expr {$band - $y1 + $y2}]
     }
     set resistors $x
 
-    # Bias fingers: MCd, MCtn, then the four MCe, sharing strips k vb_cas vbb kb vbb kb vbb
+    # Bias fingers MCd, MCtn and the four MCe on strips k vb_cas vbb kb vbb kb vbb
     set right [put B$stage gersa_mirror_bias [expr {$left + 1.5}] 0]
-    foreach {strip finger} {1 0 2 2 4 3 4 4 6 5} {
-        diode B$stage $strip $finger
-    }
+    foreach {strip finger} {1 0 2 2 4 3 4 4 6 5} { diode B$stage $strip $finger }
     riser {*}[gate B$stage 1] $bus(fast_charge)
 
     # Straps between the resistors and the MIMs, 0.8 um apart
@@ -328,9 +300,7 @@ foreach stage {1 2} {
     set drains {}
     for {set k 0} {$k <= $R} {incr k} {
         if {($R - $k) % 2} { lappend ground [expr {$N + $k}] } else { lappend between [expr {$N + $k}] }
-    }
-    for {set k 1} {$k <= $R} {incr k} {
-        if {$k % 2} { lappend drains [expr {$N + $R + $k}] } else { lappend between [expr {$N + $R + $k}] }
+        if {$k % 2} { lappend drains [expr {$N + $R + $k}] } elseif {$k} { lappend between [expr {$N + $R + $k}] }
     }
     lane Q$stage 1.4 $ground
     lane Q$stage 0 $between
@@ -340,37 +310,33 @@ foreach stage {1 2} {
 
     # Working gates to their joiners: metal2 along each contact row, metal3 across
     foreach net {r vb_cas} first [list $N [expr {$N + $R}]] {
-        set rows {}
+        set rows [expr {$net eq "r" ? $y(r) : 0.7}]
         for {set finger $first} {$finger < $first + $R} {incr finger} {
             lassign [gate Q$stage $finger] gx gy
             set gy [expr {$gy + ($gy > 0 ? 0.025 : -0.025)}]
             via 1 2 $gx $gy 0 0 0.05 0
-            area metal2 [expr {min($gx, $joiner($net)) - 0.18}] [expr {$gy - 0.13}] [expr {max($gx, $joiner($net)) + 0.18}] [expr {$gy + 0.13}]
+            bar metal2 [expr {$gx - ($gx > $joiner($net) ? -0.18 : 0.18)}] [expr {$joiner($net) + ($gx > $joiner($net) ? -0.18 : 0.18)}] $gy 0.26
             lappend rows $gy
         }
         set rows [lsort -unique -real $rows]
-        if {$net eq "r"} { lappend rows $y(r) } else { lappend rows 0.7 }
-        strap $joiner($net) [tcl::mathfunc::min {*}$rows] [tcl::mathfunc::max {*}$rows] $rows
+        strap $joiner($net) [lindex $rows 0] [lindex $rows end] $rows
     }
 
-    # Bias fingers' lanes: k to the middle resistor, kb to the boost resistors,
-    # vbb and vb_cas to their straps
+    # Bias lanes: k to the middle resistor, kb to the boost resistors, vbb and vb_cas to their straps
     set nominal [lindex [at R${stage}2 bottom] 0]
     lane B$stage -1.4 {0} [list $nominal]
     lane B$stage -0.7 {3 5}
     lane B$stage 0 {2 4 6} [list $strap(vbb$stage)]
     lane B$stage 0.7 {1} [list $strap(vb_cas$stage) $joiner(vb_cas)]
-    via 2 3 $strap(vb_cas$stage) 0.7
 
-    # Resistor heads: the nominal one's lower head on k, the boost ones' on a kb bar,
-    # every upper head on a vss bar
+    # Resistor heads: the nominal one's lower head on k, the boost ones' on a kb
+    # bar 1 um into the heads, every upper head on a vss bar 1 um into the heads
     set low [expr {$band + 1.0}]
     set k [expr {$band + 1.9}]
     via 1 3 $nominal $k
     strap $nominal -1.4 $k {-1.4}
     foreach index {0 1 3 4} { via 1 2 [lindex [at R$stage$index bottom] 0] $low }
-    area metal2 [expr {[lindex [at R${stage}0 bottom] 0] - 0.18}] [expr {$low - 0.18}] \
-        [expr {[lindex [at R${stage}4 bottom] 0] + 0.18}] [expr {$low + 0.18}]
+    bar metal2 [expr {[lindex [at R${stage}0 bottom] 0] - 0.18}] [expr {[lindex [at R${stage}4 bottom] 0] + 0.18}] $low 0.36
     strap [x B$stage 4] -0.7 $low [list -0.7 $low]
     set high [expr {[tcl::mathfunc::min {*}$tops] - 1.0}]
     foreach index {0 1 2 3 4} { via 1 2 [lindex [at R$stage$index top] 0] $high }
@@ -381,52 +347,42 @@ foreach stage {1 2} {
     lane F$stage -1.4 {0 2 4 6} [list [x Q$stage [lindex $drains end]]]
     lane F$stage 1.4 {1 3 5}
     set x [put RF$stage gersa_mirror_rf [expr {$x + $gap}] 0]
-    lassign [at RF$stage top] rx
-    via 1 2 $rx -1.4
-    area metal2 [x F$stage 6] -1.58 $rx -1.22
-    via 1 2 $rx 1.4
+    set rx [lindex [at RF$stage top] 0]
+    foreach height {-1.4 1.4} { via 1 2 $rx $height }
+    bar metal2 [x F$stage 6] $rx -1.4 0.36
     set x [put E$stage gersa_mirror_nenable [expr {$x + $gap}] 0]
     riser [lindex [at E$stage top] 0] [frame E$stage] $bus(stage_enable)
     lane E$stage 1.4 {0 2 4 6 8 10 12} [list [x F$stage 1]]
     lane E$stage -0.7 {1 3 5 7 9 11} [list $strap(vb_cs$stage)]
-    via 2 3 $strap(vb_cs$stage) -0.7
-    via 2 3 $strap(vbb$stage) 0
-    via 2 3 $strap(r$stage) -1.4
-
-    # Rings to the vss rail
-    foreach key [list B$stage Q$stage F$stage RF$stage E$stage] {
-        lassign [at $key ring] x1 - x2
-        tie $key [expr {($x1 + $x2) / 2.0}] $rail(vss)
-    }
+    foreach net {vbb vb_cas r vb_cs} height {0 0.7 -1.4 -0.7} { via 2 3 $strap($net$stage) $height }
+    foreach key [list B$stage Q$stage F$stage RF$stage E$stage] { tie $key $rail(vss) }
 
     # Pull-downs and MEd in the small row, each dropped onto its net's lane
     set fnet [x E$stage 1]
-    set columns [list \
+    foreach {key centre side input to lane} [list \
         Zvbcas$stage [x Q$stage [expr {$N / 2}]] -1 power_down 3 0.7 \
         Zr$stage [x Q$stage [expr {$N + 2 * $R + $N / 2}]] -1 power_down 3 $y(r) \
         Zf$stage [expr {$fnet - 0.72}] 1 power_down 4 {} \
         Zvbcs$stage [x E$stage 10] -1 power_down 3 -0.7 \
-        Ed$stage [expr {[x E$stage 10] + 2.4}] -1 seb 2 {}]
-    foreach {key centre side input to lane} $columns {
+        Ed$stage [expr {[x E$stage 10] + 2.4}] -1 seb 2 {}] {
         set cell [expr {$input eq "seb" ? "gersa_mirror_n1" : "gersa_mirror_n042"}]
-        lassign [dict get $shape($cell) ring] rx1
-        put $key $cell [expr {$centre + $rx1}] $small
+        put $key $cell [expr {$centre + [lindex [dict get $shape($cell) ring] 0]}] $small
         set drain($key) [small $key $side $bus($input) $rail(small) $to]
         if {$lane ne ""} { strap $drain($key) $lane $small [list $lane] }
     }
-    area metal2 [expr {$drain(Zvbcs$stage) - 0.18}] [expr {$small - 0.18}] [expr {$drain(Ed$stage) + 0.18}] [expr {$small + 0.18}]
+    bar metal2 [expr {$drain(Zvbcs$stage) - 0.18}] [expr {$drain(Ed$stage) + 0.18}] $small 0.36
 
-    # Filter MIMs after the straps, on the band
-    set extent [dict get $shape(gersa_mirror_cf$stage) extent]
-    set right [put C$stage gersa_mirror_cf$stage [expr {$strap(vb_cs$stage) + 2.0}] [expr {$band - [lindex $extent 1]}]]
-
-    # The generator joins a MIM array's rows but not its columns. f comes up from
-    # the enable switch on metal4 to a bar below the array, and every column's
-    # top plate joins that bar through its own metal4 stub, which leaves the
-    # plate 10.8 um in from the column's edge. The bar stays 0.34 um clear of the
-    # bottom plates' metal4 edge strips.
+    # Filter MIMs 2 um after the straps, on the band
+    set y1 [lindex [dict get $shape(gersa_mirror_cf$stage) extent] 1]
+    put C$stage gersa_mirror_cf$stage [expr {$strap(vb_cs$stage) + 2.0}] [expr {$band - $y1}]
     lassign [at C$stage extent] mx1 my1 mx2 my2
     lassign [at C$stage plate] px1 - px2
+
+    # The generator joins a MIM array's rows but not its columns. f comes up from
+    # the enable switch on metal4 to a bar 0.6 um below the array, 0.34 um clear
+    # of the bottom plates' metal4 edge strips, and every column's top plate
+    # joins the bar through its own metal4 stub, 10.8 um in from the column's
+    # edge, the columns being 21.6 um plates at one pitch
     set pitch [expr {$filters($stage) > 2 ? ($px2 - $px1 - 21.6) / ($filters($stage) / 2 - 1) : 0}]
     set stubs {}
     for {set count 0} {$count < $filters($stage) / 2} {incr count} {
@@ -435,20 +391,18 @@ foreach stage {1 2} {
     set fplate [lindex $stubs 0]
     via 2 4 $fnet 1.4 0.4 0.4
     set jog [expr {$my1 - 0.6}]
-    area metal4 [expr {$fnet - 0.26}] 1.4 [expr {$fnet + 0.26}] [expr {$jog + 0.26}]
-    area metal4 [expr {min($fnet, $fplate) - 0.26}] [expr {$jog - 0.26}] [expr {max($fnet, [lindex $stubs end]) + 0.26}] [expr {$jog + 0.26}]
-    foreach stub $stubs {
-        area metal4 [expr {$stub - 0.26}] [expr {$jog - 0.26}] [expr {$stub + 0.26}] [expr {$my1 + 0.1}]
-    }
+    post metal4 $fnet 1.4 [expr {$jog + 0.26}] 0.52
+    bar metal4 [expr {min($fnet, $fplate) - 0.26}] [expr {max($fnet, [lindex $stubs end]) + 0.26}] $jog 0.52
+    foreach stub $stubs { post metal4 $stub [expr {$jog - 0.26}] [expr {$my1 + 0.1}] 0.52 }
 
     # vss: a metal3 bar joins the columns' bottom plates along the bottom, a
     # metal3 strip up the array's left edge takes them to the metal2 bar on the
     # resistors' upper heads, and that bar goes to the strap
-    lassign [at C$stage bottomplate] - by1
+    set by1 [lindex [at C$stage bottomplate] 1]
     area metal3 $mx1 [expr {$by1 - 0.3}] $mx2 [expr {$by1 + 0.14}]
     area metal3 [expr {$mx1 - 0.8}] [expr {$by1 - 0.3}] [expr {$mx1 + 0.1}] [expr {max($high, $my2) + 0.3}]
     via 2 3 [expr {$mx1 - 0.4}] $high
-    area metal2 [expr {$vss($stage) - 0.2}] [expr {$high - 0.18}] [expr {$mx1 - 0.2}] [expr {$high + 0.18}]
+    bar metal2 [expr {$vss($stage) - 0.2}] [expr {$mx1 - 0.2}] $high 0.36
     strap $vss($stage) $rail(vss) $high [list $rail(vss) $rail(small) $high]
 
     # PMOS halves: MCs and MCtp over the resistors, MFp and MEp over the MIMs
@@ -459,7 +413,7 @@ foreach stage {1 2} {
     set x [put T$stage gersa_mirror_p8 [expr {$x + $gap}] $row]
     riser {*}[at T$stage top] $bus(fcb)
     lassign [at T$stage bottom] gx gy
-    area metal1 [expr {$gx - 0.2}] [expr {$gy - 0.115}] [expr {$gx + 0.2}] [expr {$gy + 0.115}]
+    bar metal1 [expr {$gx - 0.2}] [expr {$gx + 0.2}] $gy 0.23
     lane T$stage -0.7 {0} [list $strap(vb_cas$stage)]
     lane T$stage -1.4 {1} [list [x S$stage 1]]
     set x [put PF$stage gersa_mirror_pfast $mx1 $row]
@@ -471,14 +425,9 @@ foreach stage {1 2} {
     lane PE$stage 0.7 {0 2 4 6 8 10 12} [list [x PF$stage 5] $fplate]
     lane PE$stage 1.4 {1 3 5 7 9 11} [list $strap(vb_cs$stage)]
     via 2 4 $fplate [expr {$row + 0.7}] 0.4 0.4
-    area metal4 [expr {$fplate - 0.26}] [expr {$my2 - 0.1}] [expr {$fplate + 0.26}] [expr {$row + 0.7}]
-    foreach key [list S$stage T$stage PF$stage PE$stage] {
-        lassign [at $key ring] x1 - x2
-        tie $key [expr {($x1 + $x2) / 2.0}] $rail(switches)
-    }
-    lassign [at S$stage well] x1 y1
-    lassign [at PE$stage well] - y2 x2 y3
-    area nwell $x1 $y2 $x2 $y3
+    post metal4 $fplate [expr {$my2 - 0.1}] [expr {$row + 0.7}] 0.52
+    foreach key [list S$stage T$stage PF$stage PE$stage] { tie $key $rail(switches) }
+    area nwell [lindex [at S$stage well] 0] {*}[lrange [at PE$stage well] 1 3]
     set bs($stage) [x S$stage 0]
 
     set left [expr {max($mx2, $x) + 2 * $gap}]
@@ -486,11 +435,10 @@ foreach stage {1 2} {
 set right [expr {$left - 2 * $gap}]
 
 # PMOS current sources in one row, common-centroid about the middle unit of the
-# driver's replica source, each drain on its own lane and every gate on iref
+# driver's replica source, every drain on its own lane 0.8 um below the last
+# and every gate on iref
 set half {F G F G F G F G D E A C B C A C B C C}
-array set source {
-    A {pd iref} B {pr r1} C {pr r2} D {pc vb_cas1} E {pc vb_cas2} F {pc bs1} G {pc bs2}
-}
+array set source {A {pd iref} B {pr r1} C {pr r2} D {pc vb_cas1} E {pc vb_cas2} F {pc bs1} G {pc bs2}}
 set index 0
 foreach net {vdd iref r1 r2 vb_cas1 vb_cas2 bs1 bs2} {
     set y($net) [expr {$sources - 0.4 - 0.8 * $index}]
@@ -498,6 +446,8 @@ foreach net {vdd iref r1 r2 vb_cas1 vb_cas2 bs1 bs2} {
     incr index
 }
 set x $column
+set low {}
+set high {}
 set index 0
 foreach letter [concat $half C [lreverse $half]] {
     lassign $source($letter) cell net
@@ -507,24 +457,18 @@ foreach letter [concat $half C [lreverse $half]] {
         via 1 2 [x U$index $strip] $y($lane)
         lappend reach($lane) [x U$index $strip]
     }
-    lassign [at U$index ring] x1 - x2
-    tie U$index [expr {($x1 + $x2) / 2.0}] $rail(sources)
-    incr index
-}
-set last [expr {$index - 1}]
-set gates [expr {[lindex [at U0 top] 1]}]
-area metal1 [lindex [at U0 top] 0] [expr {$gates - 0.115}] [expr {$x + 0.5}] [expr {$gates + 0.115}]
-area metal1 [expr {$x + 0.2}] $y(iref) [expr {$x + 0.5}] [expr {$gates + 0.115}]
-via 1 2 [expr {$x + 0.35}] $y(iref)
-lappend reach(iref) [expr {$x + 0.35}]
-set low {}
-set high {}
-for {set index 0} {$index <= $last} {incr index} {
+    tie U$index $rail(sources)
     lassign [at U$index well] - y1 - y2
     lappend low $y1
     lappend high $y2
+    incr index
 }
-area nwell [lindex [at U0 well] 0] [tcl::mathfunc::min {*}$low] [lindex [at U$last well] 2] [tcl::mathfunc::max {*}$high]
+set gates [lindex [at U0 top] 1]
+bar metal1 [lindex [at U0 top] 0] [expr {$x + 0.5}] $gates 0.23
+area metal1 [expr {$x + 0.2}] $y(iref) [expr {$x + 0.5}] [expr {$gates + 0.115}]
+via 1 2 [expr {$x + 0.35}] $y(iref)
+lappend reach(iref) [expr {$x + 0.35}]
+area nwell [lindex [at U0 well] 0] [tcl::mathfunc::min {*}$low] [lindex [at U[incr index -1] well] 2] [tcl::mathfunc::max {*}$high]
 
 # Straps of each stage up to the switches, the sources and the top edge
 foreach stage {1 2} {
@@ -533,9 +477,12 @@ foreach stage {1 2} {
     strap $strap(r$stage) -1.4 $y(r$stage) [list $row $y(r$stage)]
     strap $strap(vb_cs$stage) -0.7 $edge [list [expr {$row + 1.4}]]
     strap $bs($stage) $boost($stage) $y(bs$stage) [list $boost($stage) $y(bs$stage)]
-    foreach net {vb_cas r bs} { lappend reach($net$stage) [expr {$net eq "bs" ? $bs($stage) : $strap($net$stage)}] }
-    pin vb_cas$stage metal3 [expr {$strap(vb_cas$stage) - 0.2}] [expr {$edge - 0.5}] [expr {$strap(vb_cas$stage) + 0.2}] [expr {$edge + 0.2}]
-    pin vb_cs$stage metal3 [expr {$strap(vb_cs$stage) - 0.2}] [expr {$edge - 0.5}] [expr {$strap(vb_cs$stage) + 0.2}] [expr {$edge + 0.2}]
+    lappend reach(vb_cas$stage) $strap(vb_cas$stage)
+    lappend reach(r$stage) $strap(r$stage)
+    lappend reach(bs$stage) $bs($stage)
+    foreach net {vb_cas vb_cs} {
+        pin $net$stage metal3 [expr {$strap($net$stage) - 0.2}] [expr {$edge - 0.5}] [expr {$strap($net$stage) + 0.2}] [expr {$edge + 0.2}]
+    }
 }
 
 # Control straps: fcb and seb up to their buses, iref from MDU to the sources'
@@ -552,33 +499,27 @@ lappend reach(vdd) $supply
 
 # Source lanes, each from its strap to its last unit
 foreach net [array names reach] {
-    area metal2 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.18}] [expr {$y($net) - 0.18}] \
-        [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.18}] [expr {$y($net) + 0.18}]
+    bar metal2 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.18}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.18}] $y($net) 0.36
 }
 
-# Buses and rails across the block
+# Buses across the block, rails 0.8 um high but the small row's two at 0.4 um
 set end [expr {max($right, $x)}]
-foreach {name y1 x1 x2} [list \
-    fast_charge $bus(fast_charge) 0 $end  stage_enable $bus(stage_enable) 0 $end \
-    power_down $bus(power_down) 0 $end  seb $bus(seb) $middle(seb) $end \
-    fcb $bus(fcb) $middle(fcb) $end  seb_top $bus(seb_top) $middle(seb) $end] {
-    area metal2 $x1 [expr {$y1 - 0.2}] $x2 [expr {$y1 + 0.2}]
+foreach {net x1} [list fast_charge 0 stage_enable 0 power_down 0 seb $middle(seb) fcb $middle(fcb) seb_top $middle(seb)] {
+    bar metal2 $x1 $end $bus($net) 0.4
 }
-foreach {name x1} [list vss 0 small 2.0 control $supply switches $supply sources $supply] {
-    set x2 [expr {$name eq "control" ? $drain(MIsebp) + 1.0 : $end}]
-    # The two small-row rails are 0.4 um high, the others 0.8 um
-    set half [expr {$name in {small control} ? 0.2 : 0.4}]
-    area metal2 [expr {$x1 - 0.2}] [expr {$rail($name) - $half}] $x2 [expr {$rail($name) + $half}]
+foreach {name x1 x2 h} [list vss 0 $end 0.8 small 2.0 $end 0.4 control $supply [expr {$drain(MIsebp) + 1.0}] 0.4 \
+    switches $supply $end 0.8 sources $supply $end 0.8] {
+    bar metal2 [expr {$x1 - 0.2}] $x2 $rail($name) $h
 }
 
-# Ports
+# Ports on the left and top edges
 foreach net {fast_charge stage_enable power_down} {
     pin $net metal2 0 [expr {$bus($net) - 0.2}] 0.4 [expr {$bus($net) + 0.2}]
 }
 pin vss metal2 0 [expr {$rail(vss) - 0.4}] 0.4 [expr {$rail(vss) + 0.4}]
-pin vdd metal3 [expr {$supply - 0.2}] [expr {$edge - 0.5}] [expr {$supply + 0.2}] [expr {$edge + 0.2}]
-pin iref metal3 [expr {$drain(MDU) - 0.2}] [expr {$edge - 0.5}] [expr {$drain(MDU) + 0.2}] [expr {$edge + 0.2}]
+foreach net {vdd iref} x [list $supply $drain(MDU)] {
+    pin $net metal3 [expr {$x - 0.2}] [expr {$edge - 0.5}] [expr {$x + 0.2}] [expr {$edge + 0.2}]
+}
 
-save gersa_mirror
 finish gersa_mirror
 quit -noprompt
