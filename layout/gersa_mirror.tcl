@@ -40,6 +40,11 @@ foreach {name type params} [list \
     device gersa_mirror_$name $type [dict merge $params {viagb 100}]
 }
 
+# Metal sizes below: strips and contact rows are 0.23 um of metal1 and gate
+# contacts 0.29 um, a via1 pad is 0.36 um, a metal3 strap 0.4 um and a metal4
+# bar 0.52 um like the MIM generator's own stubs. A ring's bottom metal1 is
+# centred 0.085 um above the ring's edge.
+
 # Paint a bar from x1 to x2 centred on y, h high, and a post from y1 to y2 centred on x, w wide
 proc bar {layer x1 x2 y h} {
     area $layer [expr {min($x1, $x2)}] [expr {$y - $h / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $h / 2.0}]
@@ -48,9 +53,9 @@ proc post {layer x y1 y2 w} {
     area $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
 }
 
-# Place a cell with its ring's left edge (a MIM's own edge) at x and its origin
-# at height y, and give back its right edge
+# Place a cell by its ring's left edge, and give back its right edge
 proc put {key cell x y} {
+    # A cell with no ring reads back an empty box at 1e9
     set box [dict get $::shape($cell) ring]
     if {[lindex $box 0] > 1e8} { set box [dict get $::shape($cell) extent] }
     lassign $box x1 y1 x2 y2
@@ -75,8 +80,7 @@ proc gate {key i} {
     list [expr {$cx + $x}] [expr {$cy + $y}]
 }
 
-# Join some strips of a device on a metal2 lane dy above its centre line,
-# stretched to reach every x in reach, and give back the lane's height
+# Metal2 lane over some strips, dy above the centre line, out to every x in reach
 proc lane {key dy strips {reach {}}} {
     lassign $::at($key) cell cx cy
     set y [expr {$cy + $dy}]
@@ -101,8 +105,7 @@ proc riser {x y bus} {
     via 1 2 $x $bus
 }
 
-# Join every gate of a one-net device by metal1 bars along both contact rows
-# and both sides, and give back the top bar's height
+# Metal1 frame joining every gate of a one-net device
 proc frame {key} {
     lassign $::at($key) cell cx cy
     set left [expr {[x $key 0] - 0.55}]
@@ -125,10 +128,8 @@ proc tie {key rail} {
     post metal2 $x [expr {$rail - 0.18}] [expr {$y1 + 0.265}] 0.36
 }
 
-# A one-finger device of 1 um or less: the source on a metal1 tab to its ring,
-# the ring on metal1 to the rail, the gate to its bus (above on metal1, below
-# on metal3) and the drain on a tab with a via stack up to metal level to.
-# side is the drain's side, -1 left or 1 right.
+# One-finger device of 1 um or less: source and ring to the rail, gate to its bus,
+# drain on the side -1 (left) or 1 (right) with a via stack up to metal level to
 proc small {key side bus rail to} {
     lassign $::at($key) cell cx cy
     set ring [expr {$cy + [lindex [dict get $::shape($cell) ring] 1]}]
@@ -181,8 +182,7 @@ proc span {a b} {
     return $list
 }
 
-# Tie dummy strips and gates of a replica device to its ring: each strip down
-# to the ring's metal1, and bars along both contact rows
+# Dummy strips and gates tied to the ring
 proc slab {key strips fingers} {
     lassign $::at($key) cell cx cy
     set row [lindex [dict get $::shape($cell) top] 0 1]
@@ -203,18 +203,17 @@ proc slab {key strips fingers} {
 load gersa_mirror
 select top cell
 
-# Lower rows: the NMOS row's centre line at 0 with its lanes 0.7 um apart, the
-# vss rail 1.1 um below its 8 um devices' rings, its gate buses 0.7 um apart
-# above them, the small row's two rails between them and the small row, whose
-# buses lead up to the MIM band
+# Lower rows: NMOS lanes 0.7 um apart about 0, the vss rail 1.1 um below the 8 um
+# rings, buses and rails 0.7 um apart, the small row and its buses, the MIM band
 array set rail {vss -6.0 control 7.0 small 7.7}
 array set bus {fast_charge 5.6 stage_enable 6.3 power_down 11.5 seb 12.3 none {}}
 set small 9.6
 set band 13.5
+# Rings stand 1.6 um apart
 set gap 1.6
 
-# Control column: the inverters and MDU in the small row, the PMOS in two
-# n-well islands, each output joined between its two halves
+# Control column 2 um in, past the vdd strap: inverters and MDU in the small row,
+# each output joined between its two halves
 set x 2.0
 foreach {key cell side input supply to} {
     MDU p1 -1 none control 3  MIpdbp p084 1 power_down control 2
@@ -224,13 +223,14 @@ foreach {key cell side input supply to} {
 } {
     set right [put $key gersa_mirror_$cell $x $small]
     set drain($key) [small $key $side $bus($input) $rail($supply) $to]
-    # A well edge needs 1.6 um more to the next NMOS ring
+    # Rings 0.6 um apart, or 3.2 um from a well edge to the next NMOS ring
     set x [expr {$right + ($key in {MIpdbp MIsebp} ? 2 * $gap : 0.6)}]
 }
 foreach {p n} {MIpdbp MIpdbn MIfcbn MIfcbp MIsebp MIsebn} {
     bar metal2 [expr {$drain($p) - 0.18}] [expr {$drain($n) + 0.18}] $small 0.36
     set middle([string range $p 2 4]) [expr {($drain($p) + $drain($n)) / 2.0}]
 }
+# Two n-well islands
 foreach {first second} {MDU MIpdbp MIfcbp MIsebp} {
     area nwell {*}[lrange [at $first well] 0 1] {*}[lrange [at $second well] 2 3]
 }
@@ -242,9 +242,8 @@ via 1 2 $gx $gy
 bar metal2 [expr {$gx - 0.18}] [expr {$middle(pdb) + 0.18}] $gy 0.36
 post metal2 $middle(pdb) $small [expr {$gy + 0.18}] 0.36
 
-# Upper rows: the PMOS switches 2.4 um over the band with their vdd rail
-# between, their gate buses 0.9 um over their rings, then the current sources
-# with their strips' tops in line and their vdd rail 0.7 um below the longest
+# Upper rows: switches 2.4 um over the band past their vdd rail, buses 0.9 um over
+# their rings, then the sources' strips in line over a vdd rail 0.7 um below the longest
 set top $band
 foreach {cell kind} {rb2 ring rc2 ring cf2 extent} {
     lassign [dict get $shape(gersa_mirror_$cell) $kind] - y1 - y2
@@ -259,9 +258,8 @@ set sources [expr {$rail(sources) + 14.4}]
 set edge [expr {$sources + 2.0}]
 set column $x
 
-# Stage columns from the left: the vss strap, the bias fingers under their
-# resistors, four straps (vbb, vb_cas, r, vb_cs), then the replica, the
-# fast-charge switch, the filter resistor and the enable switch under the MIMs
+# Stage columns: vss strap, bias fingers under their resistors, four straps, then
+# the replica, the fast-charge switch, RF and the enable switch under the MIMs
 set left [expr {$x + 1.0}]
 foreach stage {1 2} {
     set R $replicas($stage)
@@ -283,7 +281,7 @@ foreach stage {1 2} {
     foreach {strip finger} {1 0 2 2 4 3 4 4 6 5} { diode B$stage $strip $finger }
     riser {*}[gate B$stage 1] $bus(fast_charge)
 
-    # Straps between the resistors and the MIMs, 0.8 um apart
+    # Straps between the resistors and the MIMs, 0.6 um clear of the rings and 0.8 um apart
     set zone [expr {max($right, $resistors) + 0.6}]
     foreach net {vbb vb_cas r vb_cs} {
         set strap($net$stage) $zone
@@ -304,6 +302,7 @@ foreach stage {1 2} {
     }
     lane Q$stage 1.4 $ground
     lane Q$stage 0 $between
+    # Joiners 0.6 um outside the outer working gates, clear of their vias
     set joiner(r) [expr {[lindex [gate Q$stage $N] 0] - 0.6}]
     set joiner(vb_cas) [expr {[lindex [gate Q$stage [expr {$N + 2 * $R - 1}]] 0] + 0.6}]
     set y(r) [lane Q$stage -1.4 $drains [list $joiner(r) $strap(r$stage)]]
@@ -313,6 +312,7 @@ foreach stage {1 2} {
         set rows [expr {$net eq "r" ? $y(r) : 0.7}]
         for {set finger $first} {$finger < $first + $R} {incr finger} {
             lassign [gate Q$stage $finger] gx gy
+            # Vias 0.025 um out from the contacts, clear of the strip ends
             set gy [expr {$gy + ($gy > 0 ? 0.025 : -0.025)}]
             via 1 2 $gx $gy 0 0 0.05 0
             bar metal2 [expr {$gx - ($gx > $joiner($net) ? -0.18 : 0.18)}] [expr {$joiner($net) + ($gx > $joiner($net) ? -0.18 : 0.18)}] $gy 0.26
@@ -378,11 +378,9 @@ foreach stage {1 2} {
     lassign [at C$stage extent] mx1 my1 mx2 my2
     lassign [at C$stage plate] px1 - px2
 
-    # The generator joins a MIM array's rows but not its columns. f comes up from
-    # the enable switch on metal4 to a bar 0.6 um below the array, 0.34 um clear
-    # of the bottom plates' metal4 edge strips, and every column's top plate
-    # joins the bar through its own metal4 stub, 10.8 um in from the column's
-    # edge, the columns being 21.6 um plates at one pitch
+    # The generator joins a MIM array's rows but not its columns. f rises on metal4
+    # to a bar 0.6 um below the array, 0.34 um clear of the bottom plates' metal4,
+    # which meets each column's own stub 10.8 um into its 21.6 um top plate.
     set pitch [expr {$filters($stage) > 2 ? ($px2 - $px1 - 21.6) / ($filters($stage) / 2 - 1) : 0}]
     set stubs {}
     for {set count 0} {$count < $filters($stage) / 2} {incr count} {
@@ -395,9 +393,8 @@ foreach stage {1 2} {
     bar metal4 [expr {min($fnet, $fplate) - 0.26}] [expr {max($fnet, [lindex $stubs end]) + 0.26}] $jog 0.52
     foreach stub $stubs { post metal4 $stub [expr {$jog - 0.26}] [expr {$my1 + 0.1}] 0.52 }
 
-    # vss: a metal3 bar joins the columns' bottom plates along the bottom, a
-    # metal3 strip up the array's left edge takes them to the metal2 bar on the
-    # resistors' upper heads, and that bar goes to the strap
+    # vss: bottom plates on a 0.44 um metal3 bar and a 0.9 um strip up the left
+    # edge, to the metal2 bar on the resistors' upper heads and the strap
     set by1 [lindex [at C$stage bottomplate] 1]
     area metal3 $mx1 [expr {$by1 - 0.3}] $mx2 [expr {$by1 + 0.14}]
     area metal3 [expr {$mx1 - 0.8}] [expr {$by1 - 0.3}] [expr {$mx1 + 0.1}] [expr {max($high, $my2) + 0.3}]
@@ -405,7 +402,8 @@ foreach stage {1 2} {
     bar metal2 [expr {$vss($stage) - 0.2}] [expr {$mx1 - 0.2}] $high 0.36
     strap $vss($stage) $rail(vss) $high [list $rail(vss) $rail(small) $high]
 
-    # PMOS halves: MCs and MCtp over the resistors, MFp and MEp over the MIMs
+    # PMOS halves: MCs and MCtp over the resistors, MFp and MEp over the MIMs,
+    # lanes 0.7 um apart as in the NMOS row
     set x [put S$stage gersa_mirror_pboost [expr {$left + 1.5}] $row]
     riser [lindex [at S$stage top] 0] [frame S$stage] $bus(fcb)
     set boost($stage) [lane S$stage -2.1 {0 2}]
@@ -434,9 +432,8 @@ foreach stage {1 2} {
 }
 set right [expr {$left - 2 * $gap}]
 
-# PMOS current sources in one row, common-centroid about the middle unit of the
-# driver's replica source, every drain on its own lane 0.8 um below the last
-# and every gate on iref
+# Current sources, common-centroid about the middle driver unit, each drain on
+# its own lane 0.8 um below the last
 set half {F G F G F G F G D E A C B C A C B C C}
 array set source {A {pd iref} B {pr r1} C {pr r2} D {pc vb_cas1} E {pc vb_cas2} F {pc bs1} G {pc bs2}}
 set index 0
@@ -452,6 +449,7 @@ set index 0
 foreach letter [concat $half C [lreverse $half]] {
     lassign $source($letter) cell net
     set y2 [lindex [dict get $shape(gersa_mirror_$cell) strips] 0 2]
+    # Units 0.5 um apart, their rings' wells merging
     set x [expr {[put U$index gersa_mirror_$cell $x [expr {$sources - $y2}]] + 0.5}]
     foreach strip {0 1} lane [list vdd $net] {
         via 1 2 [x U$index $strip] $y($lane)
@@ -463,6 +461,7 @@ foreach letter [concat $half C [lreverse $half]] {
     lappend high $y2
     incr index
 }
+# Gate bar along the units' upper contacts, down to the iref lane 0.35 um past the last unit
 set gates [lindex [at U0 top] 1]
 bar metal1 [lindex [at U0 top] 0] [expr {$x + 0.5}] $gates 0.23
 area metal1 [expr {$x + 0.2}] $y(iref) [expr {$x + 0.5}] [expr {$gates + 0.115}]
@@ -485,8 +484,7 @@ foreach stage {1 2} {
     }
 }
 
-# Control straps: fcb and seb up to their buses, iref from MDU to the sources'
-# lane and the top edge, vdd at the left edge from every vdd rail to the top
+# Control straps, iref, and vdd at the left edge
 strap $middle(fcb) $small $bus(fcb) [list $small $bus(fcb)]
 strap $middle(seb) $small $bus(seb_top) [list $small $bus(seb) $bus(seb_top)]
 strap $drain(MDU) $small $edge [list $y(iref)]
@@ -512,7 +510,7 @@ foreach {name x1 x2 h} [list vss 0 $end 0.8 small 2.0 $end 0.4 control $supply [
     bar metal2 [expr {$x1 - 0.2}] $x2 $rail($name) $h
 }
 
-# Ports on the left and top edges
+# Ports on the left and top edges, 0.4 um deep
 foreach net {fast_charge stage_enable power_down} {
     pin $net metal2 0 [expr {$bus($net) - 0.2}] 0.4 [expr {$bus($net) + 0.2}]
 }
