@@ -354,6 +354,7 @@ foreach stage {1 2} {
     riser [lindex [at E$stage top] 0] [frame E$stage] $bus(stage_enable)
     lane E$stage 1.4 {0 2 4 6 8 10 12} [list [x F$stage 1]]
     lane E$stage -0.7 {1 3 5 7 9 11} [list $strap(vb_cs$stage)]
+    set nrow $x
     foreach net {vbb vb_cas r vb_cs} height {0 0.7 -1.4 -0.7} { via 2 3 $strap($net$stage) $height }
     foreach key [list B$stage Q$stage F$stage RF$stage E$stage] { tie $key $rail(vss) }
 
@@ -428,7 +429,8 @@ foreach stage {1 2} {
     area nwell [lindex [at S$stage well] 0] {*}[lrange [at PE$stage well] 1 3]
     set bs($stage) [x S$stage 0]
 
-    set left [expr {max($mx2, $x) + 2 * $gap}]
+    # The next column starts past this one's widest row
+    set left [expr {max($mx2, $x, $nrow, [lindex [at Ed$stage ring] 2]) + 2 * $gap}]
 }
 set right [expr {$left - 2 * $gap}]
 
