@@ -151,10 +151,9 @@ proc small {key side bus rail to} {
 
     # Above, a riser; below, a metal3 drop from a via 0.12 um out from the contact, clear of the strip ends
     lassign [at $key top] gx gy
-    if {$bus eq ""} {
-    } elseif {$bus > $cy} {
+    if {$bus ne "" && $bus > $cy} {
         riser $gx $gy $bus
-    } else {
+    } elseif {$bus ne ""} {
         set gy [expr {$gy + 0.12}]
         post metal1 $gx [expr {$gy - 0.235}] [expr {$gy + 0.18}] 0.29
         via 1 3 $gx $gy
@@ -169,35 +168,23 @@ proc diode {key strip finger} {
     lassign [gate $key $finger] xg yg
     # The strip's contact ends 0.335 um short of the gate contact row
     set sign [expr {$yg > 0 ? 1 : -1}]
-    set end [expr {$yg - $sign * 0.335}]
-    set outer [expr {$yg + $sign * 0.115}]
-    area metal1 [expr {$xs - 0.115}] [expr {min($end, $outer)}] [expr {$xs + 0.115}] [expr {max($end, $outer)}]
-    area metal1 [expr {min($xs, $xg) - 0.145}] [expr {$yg - 0.115}] [expr {max($xs, $xg) + 0.145}] [expr {$yg + 0.115}]
+    post metal1 $xs [expr {$yg - $sign * 0.335}] [expr {$yg + $sign * 0.115}] 0.23
+    bar metal1 [expr {min($xs, $xg) - 0.145}] [expr {max($xs, $xg) + 0.145}] $yg 0.23
 }
 
-# Whole numbers from a to b
-proc span {a b} {
-    set list {}
-    for {set i $a} {$i <= $b} {incr i} { lappend list $i }
-    return $list
-}
-
-# Dummy strips and gates tied to the ring
-proc slab {key strips fingers} {
+# Dummy strips s1 to s2 and gates g1 to g2 tied to the ring
+proc slab {key s1 s2 g1 g2} {
     lassign $::at($key) cell cx cy
     set row [lindex [dict get $::shape($cell) top] 0 1]
     set ring [expr {$cy + [lindex [dict get $::shape($cell) ring] 1]}]
-    foreach strip $strips {
-        set xs [x $key $strip]
-        area metal1 [expr {$xs - 0.115}] $ring [expr {$xs + 0.115}] [expr {$cy + $row + 0.115}]
+    for {set strip $s1} {$strip <= $s2} {incr strip} {
+        post metal1 [x $key $strip] $ring [expr {$cy + $row + 0.115}] 0.23
     }
-    set x1 [expr {[x $key [lindex $strips 0]] - 0.115}]
-    set x2 [expr {[lindex [gate $key [lindex $fingers end]] 0] + 0.145}]
-    set x1 [expr {min($x1, [lindex [gate $key [lindex $fingers 0]] 0] - 0.145)}]
-    set x2 [expr {max($x2, [x $key [lindex $strips end]] + 0.115)}]
+    set x1 [expr {min([x $key $s1] - 0.115, [lindex [gate $key $g1] 0] - 0.145)}]
+    set x2 [expr {max([x $key $s2] + 0.115, [lindex [gate $key $g2] 0] + 0.145)}]
     # The lower bar reaches down to the ring, so that it leaves no small holes
     area metal1 $x1 $ring $x2 [expr {$cy - $row + 0.115}]
-    area metal1 $x1 [expr {$cy + $row - 0.115}] $x2 [expr {$cy + $row + 0.115}]
+    bar metal1 $x1 $x2 [expr {$cy + $row}] 0.23
 }
 
 load gersa_mirror
@@ -291,8 +278,8 @@ foreach stage {1 2} {
     # Replica: dummies, R common-source fingers (gate r), R cascode fingers (gate vb_cas), dummies
     set x [put Q$stage gersa_mirror_replica$stage [expr {$zone + 0.6}] 0]
     set last [expr {2 * $N + 2 * $R}]
-    slab Q$stage [span 0 [expr {$N - 1}]] [span 0 [expr {$N - 1}]]
-    slab Q$stage [span [expr {$N + 2 * $R + 1}] $last] [span [expr {$N + 2 * $R}] [expr {$last - 1}]]
+    slab Q$stage 0 [expr {$N - 1}] 0 [expr {$N - 1}]
+    slab Q$stage [expr {$N + 2 * $R + 1}] $last [expr {$N + 2 * $R}] [expr {$last - 1}]
     set ground [expr {$N - 1}]
     set between {}
     set drains {}

@@ -46,8 +46,12 @@ in strips of 40 (gersa_lna) and 120 (gersa_drv). Each stage's replica is one
 generator device of the same finger: dummy gates, the common-source fingers,
 the cascode fingers sharing the middle strip with them, and dummy gates again.
 The replica and dummy counts are the arrays ``replicas`` and ``dummies`` at the
-top of the script. The strip, its wiring and the pull-downs follow them, so
-you resize a replica by changing its count there and its schematic arrays.
+top of the script. The strip, its wiring, the pull-downs and the next
+column's place follow them, so you resize a replica by changing its count
+there and its schematic arrays. The script was run with 2, 3 and 4 input-stage
+replica fingers against 4, 6 and 9 for the driver and gave no Magic DRC error.
+With an even count the dummy beside the last cascode strip sits on t1 or t2,
+not on r1 or r2.
 
 ============  ==========  ==============  =======================
 Stage         Replica     Dummies a side  Gates in the strip
@@ -198,15 +202,16 @@ Check                     Result
 Magic DRC in the script   0 errors
 DRC (signoff)             passed, KLayout deck and Magic full rules
 LVS (signoff)             matched
-Size                      137.7 um by 111.2 um (15,319 um2)
-Wiring capacitance        1.35 pF, with 182 fF on f1 and 274 fF on f2
+Size                      142.6 um by 111.2 um (15,860 um2)
+Wiring capacitance        1.36 pF, with 182 fF on f1 and 274 fF on f2
 ========================  ==============================================
 
 These come from ``signoff run -j 1 signoff/gersa_mirror.toml`` at commit
-dabe11d and from its extraction (capacitance only). The same run passed its
+e3f4ff5 and from its extraction (capacitance only). The same run passed its
 row with the supply bench on the extracted mirror and every other block from
-its schematic: 0.1433 uA of power-down current at ff_hot, against 2 uA. It
-ended in SIGNOFF PASS. The earlier layout measured 181.3 um by 199.1 um with
+its schematic: 0.1434 uA of power-down current at ff_hot, against 2 uA. It
+ended in SIGNOFF PASS. Later commits changed the script's text but not its
+layout, which an XOR of the two GDS files showed. The earlier layout measured 181.3 um by 199.1 um with
 2.20 pF of wiring capacitance and 0.144 uA of power-down current.
 
 Failures met
