@@ -241,7 +241,9 @@ set row [expr {$rail(switches) + 1.2 - [lindex [dict get $shape(gersa_mirror_pen
 set bus(fcb) [expr {$row + 9.8}]
 set bus(seb_top) [expr {$row + 10.6}]
 set rail(sources) [expr {$bus(seb_top) + 1.0}]
+# The longest unit's ring ends 13.66 um below its strips' tops
 set sources [expr {$rail(sources) + 14.4}]
+# Top edge past the gate bar and the rings
 set edge [expr {$sources + 2.0}]
 set column $x
 
@@ -251,6 +253,7 @@ set left [expr {$x + 1.0}]
 foreach stage {1 2} {
     set R $replicas($stage)
     set N $dummies($stage)
+    # vss strap 0.5 um in, the devices 1 um past it
     set vss($stage) [expr {$left + 0.5}]
 
     # Boost resistors on both sides of the cascode-bias resistor, rings 0.4 um apart
@@ -316,8 +319,8 @@ foreach stage {1 2} {
     lane B$stage 0 {2 4 6} [list $strap(vbb$stage)]
     lane B$stage 0.7 {1} [list $strap(vb_cas$stage) $joiner(vb_cas)]
 
-    # Resistor heads: the nominal one's lower head on k, the boost ones' on a kb
-    # bar 1 um into the heads, every upper head on a vss bar 1 um into the heads
+    # Resistor heads: the boost ones' lower heads on a kb bar 1 um into them, the
+    # nominal one's on k 0.9 um above that bar, every upper head on a vss bar 1 um into it
     set low [expr {$band + 1.0}]
     set k [expr {$band + 1.9}]
     via 1 3 $nominal $k

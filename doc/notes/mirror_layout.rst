@@ -138,8 +138,9 @@ Wiring
 ------
 
 Each net is wired by its own straps. Inside a device, the strips of one net
-are joined by a metal2 lane across it, and the lanes of the NMOS row and of
-the PMOS switch row keep one height for each net, 0.7 um apart. Vertical
+are joined by a metal2 lane across it. The lanes of the NMOS row and of the
+PMOS switch row lie 0.7 um apart, and two nets share a height only where their
+lanes do not overlap. Vertical
 metal3 straps take the nets between the rows: vbb, vb_cas, r and vb_cs for
 each stage between its resistors and its MIMs, bs from MCs, vss at each
 stage's left edge, and fcb, seb, iref and vdd in the control column. Gates of
@@ -149,7 +150,8 @@ iref and the six drains) are 0.8 um apart inside the strips of every unit,
 and the units' gates share one metal1 bar, tied to the iref lane at the row's
 right end.
 
-Every ring is tied to its rail: the NMOS rings to vss, the PMOS rings to vdd.
+Every MOS ring is tied to its rail, the NMOS rings to vss and the PMOS rings
+to vdd. The resistors' rings reach vss through the substrate.
 The generator joins a MIM array's rows but not its columns, so a metal3 bar
 joins the bottom plates along the array's bottom edge and the f bar joins the
 top plates' metal4 stubs.
@@ -212,7 +214,8 @@ row with the supply bench on the extracted mirror and every other block from
 its schematic: 0.1434 uA of power-down current at ff_hot, against 2 uA. It
 ended in SIGNOFF PASS. Later commits changed the script's text but not its
 layout, which an XOR of the two GDS files showed. The earlier layout measured 181.3 um by 199.1 um with
-2.20 pF of wiring capacitance and 0.144 uA of power-down current.
+2.20 pF of wiring capacitance and 0.144 uA of power-down current, as the
+design note at commit 64a61e5 gives them.
 
 Failures met
 ------------
@@ -228,6 +231,9 @@ Failures met
 - The driver's MIM array extracted as two capacitors on separate nets, because
   the generator joins the rows of an array but not its columns. The script now
   joins the columns' bottom plates and top plates itself.
+- Each stage column first started past its MIMs and PMOS switches only, so
+  that a trial with six driver replica fingers ran the NMOS row into the next
+  column (psd.5 and diff/tap.3). Each column now starts past its widest row.
 - A first stress run gave sa and sb in metres and errors of about 500 %,
   because ngspice scales sa, sb and sd by the kit's scale option. They are
   given in um.
