@@ -226,14 +226,15 @@ Failures met
   own, with bars along the contact rows.
 - KLayout then found small holes (m1.7) between the lower bar, the strips and
   the ring's metal1. The lower bar now reaches down to the ring.
-- The side bars of the gate frames sat 0.105 um from the outer strips' lane
+- The side bars of the gate frames sat 0.11 um from the outer strips' lane
   vias (met1.2). They now stand 0.55 um outside the outer strips.
 - The driver's MIM array extracted as two capacitors on separate nets, because
   the generator joins the rows of an array but not its columns. The script now
   joins the columns' bottom plates and top plates itself.
 - Each stage column first started past its MIMs and PMOS switches only, so
-  that a trial with six driver replica fingers ran the NMOS row into the next
-  column (psd.5 and diff/tap.3). Each column now starts past its widest row.
+  that a trial with three input-stage replica fingers ran its NMOS row into the
+  driver's column (psd.5 and diff/tap.3). Each column now starts past its
+  widest row.
 - A first stress run gave sa and sb in metres and errors of about 500 %,
   because ngspice scales sa, sb and sd by the kit's scale option. They are
   given in um.
