@@ -305,7 +305,7 @@ foreach stage {1 2} {
             # Vias 0.025 um out from the contacts, clear of the strip ends
             set gy [expr {$gy + ($gy > 0 ? 0.025 : -0.025)}]
             via 1 2 $gx $gy 0 0 0.05 0
-            bar metal2 [expr {$gx - ($gx > $joiner($net) ? -0.18 : 0.18)}] [expr {$joiner($net) + ($gx > $joiner($net) ? -0.18 : 0.18)}] $gy 0.26
+            bar metal2 [expr {min($gx, $joiner($net)) - 0.18}] [expr {max($gx, $joiner($net)) + 0.18}] $gy 0.26
             lappend rows $gy
         }
         set rows [lsort -unique -real $rows]
