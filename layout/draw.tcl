@@ -38,6 +38,10 @@ proc device {name type params} {
 #   plate   a MIM's top-plate contact, bottom the bottom plate (metal3)
 #   extent  every shape of the cell
 # Contacts inside the guard ring's bottom edge belong to the ring and are left out.
+# Only that edge is recognised, so a ring with contacts on its other edges (viagt,
+# viagl, viagr) puts them among the strips and gate contacts. Strips are found
+# on the centre line, so a device whose strips sit off it (L of 0.26 um and more,
+# or one finger with a gate contact on top only) files them under bottom.
 proc terminals {name} {
     set none {1e9 1e9 -1e9 -1e9}
     foreach key {ring well plate bottomplate extent} { set box($key) $none }
