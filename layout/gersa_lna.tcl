@@ -12,7 +12,7 @@ source [file join $here draw.tcl]
 source [file join $here stage.tcl]
 
 # Kit devices
-device gersa_lna_fet sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 40 guard 1 viagb 100}
+device gersa_lna_fet sky130_fd_pr__nfet_01v8 [dict merge $::stage_fet {nf 40}]
 device gersa_lna_rgate sky130_fd_pr__res_high_po_0p69 {w 0.69 l 3.13}
 device gersa_lna_rterm sky130_fd_pr__res_high_po_5p73 {w 5.73 l 3}
 device gersa_lna_rload sky130_fd_pr__res_high_po_5p73 {w 5.73 l 3.1}
@@ -23,75 +23,134 @@ device gersa_lna_cload sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 ny 3}
 load gersa_lna
 select top cell
 
-# Cascode: M1 below, M2 above on a shared guard ring edge
-set nf 40
-set cx 40.0
-set cy 12.5
-set width 101.5
-cascode gersa_lna_fet
+# Half extents of each part, from its cell
+foreach part {fet rgate rterm rload cshunt cbypass cload} {
+    lassign [dict get $::shape(gersa_lna_$part) extent] x1 y1 x2 y2
+    set half($part) $x2
+    set tall($part) $y2
+}
 
-# Input termination R2 and shunt C3 on in_match
-place gersa_lna_rterm 4.5 8.5
-area metal1 2.0 1.0 7.0 5.3
-area metal1 0 10.2 7.3 11.8
-stack 1 4 2.5 10.3 6.5 11.7
-place gersa_lna_cshunt 17.5 9.6
-area metal4 2.5 10.3 11.0 11.7
-area metal3 10.0 0.3 25.0 2.7
-via 2 10.3 0.6 24.7 2.0
+# Ground rail along the bottom edge, 4 um on metal1 and metal2 (see the
+# current table in the design note); parts keep 1 um from the cell edges
+# and 0.6 um above the rail
+set rail 4.0
+set edge 1.0
+set above [expr {$rail + 0.6}]
 
-# Gate resistor R1 from gate1 to vb_cs1
-place gersa_lna_rgate 27.2 [expr {$cy + 2.5}]
-area metal1 25.8 [expr {$cy - 0.9}] [expr {$left + 0.1}] [expr {$cy + 0.8}]
-via 1 25.85 [expr {$cy - 0.7}] 26.35 [expr {$cy + 0.6}]
-area metal2 25.8 [expr {$cy - 0.75}] 26.4 20.5
-area metal2 0 19.5 26.4 20.5
-area metal1 26.905 [expr {$cy + 6.0}] 27.495 23.0
-area metal1 0 22.0 27.495 23.0
+# Bottom row, left to right: R2 and C3 on in_match, R1 on gate1, the cascode
+set xterm [expr {$edge + $half(rterm)}]
+set yterm [expr {$above + $tall(rterm)}]
+place gersa_lna_rterm $xterm $yterm
+set xshunt [expr {$xterm + $half(rterm) + 1.0 + $half(cshunt)}]
+set yshunt [expr {$above + $tall(cshunt)}]
+place gersa_lna_cshunt $xshunt $yshunt
+set xgate [expr {$xshunt + $half(cshunt) + 1.0 + $half(rgate)}]
+set ygate [expr {$above + $tall(rgate)}]
+place gersa_lna_rgate $xgate $ygate
 
-# Cascode gate to the bypass MIMs C1, C2
-area metal1 28.4 [expr {$cy2 - 0.27}] [expr {$left + 0.1}] [expr {$cy2 + 1.48}]
-stack 1 3 28.45 [expr {$cy2 - 0.22}] 29.45 [expr {$cy2 + 1.43}]
-area metal3 19.0 [expr {$cy2 - 0.27}] 29.5 [expr {$cy2 + 1.48}]
-via 3 19.2 [expr {$cy2 - 0.17}] 21.0 [expr {$cy2 + 1.38}]
-area metal4 19.15 [expr {$cy2 - 0.22}] 21.05 27.0
-place gersa_lna_cbypass 14.0 52.2
-area metal3 10.0 16.4 17.5 26.4
-area metal4 0 38.0 1.5 41.0
+# gate1 spine on metal3, 2 um wide, 0.6 um right of R1, from the bottom
+# edge to R1's lower head; M1's gate bus overlaps its right 0.5 um
+set spine1 [expr {$xgate + $half(rgate) + 0.6}]
+set spine2 [expr {$spine1 + 2.0}]
+set left [dict get $::shape(gersa_lna_fet) strips]
+set xfet [expr {$spine2 - 0.45 - [lindex $left 0 0] + 1.815}]
+set pair [cascode gersa_lna_fet $xfet $rail]
+lassign [dict get $pair gate] gx1 gy1 gx2 gy2
+lassign [dict get $pair outline] ox1 oy1 ox2 oy2
+lassign [terminal gersa_lna_rgate $xgate $ygate bottom] hx hy
+area metal3 $spine1 0 $spine2 [expr {$hy + 0.75}]
+via 1 3 $hx $hy 0.26 1.5
+area metal3 [expr {$hx - 0.2}] [expr {$hy - 0.75}] $spine2 [expr {$hy + 0.75}]
 
-# Drain up to metal4 and across to the load MIMs C4 to C6
-via 2 31.0 [expr {$cy2 + 0.35}] 49.0 [expr {$cy2 + 1.65}]
-via 3 31.0 [expr {$cy2 + 0.35}] 49.0 [expr {$cy2 + 1.65}]
-area metal4 31.0 [expr {$cy2 + 0.3}] 53.5 [expr {$cy2 + 1.7}]
-place gersa_lna_cload 68.53 49.8
-area metal4 58.0 95.5 78.0 97.8
+# R1's other head (vb_cs1) up to the top edge on metal2, 1 um wide
+lassign [terminal gersa_lna_rgate $xgate $ygate top] tx ty
+via 1 2 $tx $ty 0.26 1.5
 
-# Load shunt R3, R4 from load_mid to vss
-place gersa_lna_rload 89.5 8.5
-place gersa_lna_rload 97.5 8.5
-area metal4 83.94 10.3 99.55 11.8
-stack 1 4 87.5 10.35 91.5 11.75
-stack 1 4 95.5 10.35 99.5 11.75
-area metal1 87.0 1.0 92.0 5.3
-area metal1 95.0 1.0 100.0 5.3
+# R2 between the rail and in_match, C3 from in_match to the rail
+lassign [terminal gersa_lna_rterm $xterm $yterm bottom] bx by
+area metal1 [expr {$bx - 2.5}] [expr {$rail - 0.5}] [expr {$bx + 2.5}] $by
+lassign [terminal gersa_lna_rterm $xterm $yterm top] rx ry
+via 1 4 $rx $ry 4.5 1.5
+lassign [terminal gersa_lna_cshunt $xshunt $yshunt plate] px1 py1 px2 py2
+area metal4 [expr {$rx - 2.3}] [expr {$ry - 0.8}] [expr {$px1 + 2.0}] [expr {$ry + 0.8}]
+area metal4 [expr {$px1 + 0.5}] 0 [expr {$px1 + 3.5}] [expr {$py1 + 1.0}]
+lassign [terminal gersa_lna_cshunt $xshunt $yshunt bottomplate] qx1 qy1 qx2 qy2
+area metal3 [expr {$px1 + 5.0}] [expr {$rail - 3.0}] [expr {$px2 - 1.0}] [expr {$qy1 + 0.5}]
+via 2 3 [expr {($px1 + $px2) / 2 + 2.0}] [expr {$rail - 2.0}] [expr {$px2 - $px1 - 7.0}] 1.5
 
-# Ports on the cell edge
-pin in_match metal1 0 10.2 0.4 11.8
-pin gate1 metal2 0 19.5 0.4 20.5
-pin drain1 metal4 58.0 97.4 78.0 97.8
-pin vb_cs1 metal1 0 22.0 0.4 23.0
-pin vb_cas1 metal4 0 38.0 0.4 41.0
-pin vss metal1 0 0 0.4 2.6
+# C1, C2 above the bottom row: a metal4 strap 1 um wide from the left end
+# of M2's gate bus (vb_cas1), 0.5 um clear of the drain's metal4, enters the
+# top plate 2 um inside its right edge, clear of the bottom plate's own
+# metal4 strip
+lassign [dict get $pair cascode] cx1 cy1 cx2 cy2
+set strap [expr {$cx1 + 0.55}]
+via 3 4 $strap [expr {($cy1 + $cy2) / 2}] 0.6 0.6
+lassign [dict get $::shape(gersa_lna_cbypass) plate] bpx1 bpy1 bpx2 bpy2
+set xbypass [expr {$strap + 1.0 - $bpx2 + 2.0}]
+set ybypass [expr {max($py2, $ty, $oy2) + 2.0 + $tall(cbypass)}]
+place gersa_lna_cbypass $xbypass $ybypass
+lassign [terminal gersa_lna_cbypass $xbypass $ybypass plate] bx1 by1 bx2 by2
+area metal4 [expr {$strap - 0.5}] $cy1 [expr {$strap + 0.5}] [expr {$by1 + 1.0}]
 
-# Save and write before the DRC run, because loading the DRC style drops the RPM layer from a later GDS
-save gersa_lna
-gds write gersa_lna.gds
+# C1, C2 bottom plate down the left edge on metal3 to the rail
+lassign [terminal gersa_lna_cbypass $xbypass $ybypass bottomplate] bb1 bb2 bb3 bb4
+area metal3 $bb1 [expr {$rail - 3.0}] [expr {$bb1 + 2.0}] [expr {$bb2 + 0.5}]
+via 2 3 [expr {$bb1 + 1.0}] [expr {$rail - 2.0}] 1.4 1.5
 
-# Check
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "gersa_lna DRC errors: [drc list count total]"
-puts [drc listall why]
+# Drain: metal4 3 um wide from the drain bar right to a strap 1 um past
+# the pair, and down that strap to drain1 at the bottom edge
+lassign [dict get $pair drain] dx1 dy1 dx2 dy2
+set down1 [expr {$ox2 + 1.0}]
+set down2 [expr {$down1 + 3.0}]
+area metal4 $dx1 $dy1 $down2 [expr {$dy1 + 3.0}]
+area metal4 $down1 0 $down2 [expr {$dy1 + 3.0}]
+
+# C4 to C6 1.5 um right of the drain strap, tapped by a stub into the
+# lowest top plate, so the drain current stays off the plates' links
+lassign [dict get $::shape(gersa_lna_cload) plate] lpx1 lpy1 lpx2 lpy2
+set xload [expr {$down2 + 1.5 + $half(cload)}]
+set yload [expr {$above + 1.0 + $tall(cload)}]
+place gersa_lna_cload $xload $yload
+lassign [terminal gersa_lna_cload $xload $yload plate] lx1 ly1 lx2 ly2
+area metal4 $down2 $dy1 [expr {$lx1 + 2.0}] [expr {$dy1 + 3.0}]
+
+# R3, R4 right of C4 to C6, lower heads on the rail, upper heads (load_mid)
+# to the bottom plate on metal3
+set xr3 [expr {$xload + $half(cload) + 1.0 + $half(rload)}]
+set xr4 [expr {$xr3 + 2 * $half(rload) + 1.0}]
+set yr [expr {$above + $tall(rload)}]
+lassign [terminal gersa_lna_cload $xload $yload bottomplate] lb1 lb2 lb3 lb4
+foreach xr [list $xr3 $xr4] {
+    place gersa_lna_rload $xr $yr
+    lassign [terminal gersa_lna_rload $xr $yr bottom] sx sy
+    area metal1 [expr {$sx - 2.5}] [expr {$rail - 0.5}] [expr {$sx + 2.5}] $sy
+    lassign [terminal gersa_lna_rload $xr $yr top] ux uy
+    via 1 3 $ux $uy 4.5 1.5
+}
+area metal3 [expr {$lb3 - 1.0}] [expr {$uy - 0.8}] [expr {$xr4 + 2.4}] [expr {$uy + 0.8}]
+
+# Cell outline
+set width [expr {$xr4 + $half(rload) + $edge}]
+set height [expr {max($yload + $tall(cload), $ybypass + $tall(cbypass)) + $edge}]
+
+# Ground rail with a via1 array, 0.6 um inside its edges
+area metal1 0 0 $width $rail
+area metal2 0 0 $width $rail
+via 1 2 [expr {$width / 2}] [expr {$rail / 2}] [expr {$width - 1.2}] [expr {$rail - 1.2}]
+
+# vb_cs1 and vb_cas1 up to the top edge
+area metal2 [expr {$tx - 0.5}] $ty [expr {$tx + 0.5}] $height
+lassign [terminal gersa_lna_cbypass $xbypass $ybypass plate] bx1 by1 bx2 by2
+area metal4 [expr {$bx1 + 1.0}] $by2 [expr {$bx1 + 3.0}] $height
+
+# Ports: signal and ground on the bottom edge (the decoupling block), bias
+# on the top edge (the mirror)
+pin in_match metal4 [expr {$px1 + 0.5}] 0 [expr {$px1 + 3.5}] 0.4
+pin gate1 metal3 $spine1 0 $spine2 0.4
+pin drain1 metal4 $down1 0 $down2 0.4
+pin vss metal2 0 0 $width 0.4
+pin vb_cs1 metal2 [expr {$tx - 0.5}] [expr {$height - 0.4}] [expr {$tx + 0.5}] $height
+pin vb_cas1 metal4 [expr {$bx1 + 1.0}] [expr {$height - 0.4}] [expr {$bx1 + 3.0}] $height
+
+finish gersa_lna
 quit -noprompt

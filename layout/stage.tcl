@@ -1,62 +1,105 @@
-# GERSA stage drawing procedures
+# GERSA stage cascode
 
-# Paint a via with both of its metals grown 0.05 um around it
-proc via {level x1 y1 x2 y2} {
-    set metals {metal1 metal2 metal3 metal4 metal5}
-    set grow 0.05
-    foreach metal [lrange $metals [expr {$level - 1}] $level] {
-        area $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    area via$level $x1 $y1 $x2 $y2
-}
+# RF finger, 4 um by 0.15 um. min_allc 0 stops the generator from
+# alternating the poly contacts, so every finger has one at both ends; the
+# ring sits 1.1 um out (0.345 by default) to leave room for the gate bus.
+set ::stage_fet {w 4 l 0.15 guard 1 viagb 100 min_allc 0 set_y_to_guard 1.1}
 
-proc stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x1 $y1 $x2 $y2
-    }
-}
+# Draw M1 on the ground rail whose top edge is at y and M2 above it, centred
+# on x. Returns the boxes that the stage wires to: gate (M1's gate bus,
+# metal3), cascode (M2's gate bus, metal3), drain (metal4 over M2) and the
+# outline of the pair.
+proc cascode {fet x y} {
+    set strips [dict get $::shape($fet) strips]
+    set heads [dict get $::shape($fet) top]
+    lassign [dict get $::shape($fet) ring] ring_x1 ring_y1 ring_x2 ring_y2
+    set first [lindex $strips 0 0]
+    set last [lindex $strips end 0]
+    set head_first [lindex $heads 0 0]
+    set head_last [lindex $heads end 0]
+    set head_y [lindex $heads 0 1]
+    set strip_half [expr {[lindex $strips 0 2]}]
 
-# Draw M1 below and M2 above on a shared guard ring edge, with the ground rail
-proc cascode {fet} {
-    global nf cx cy width half cy2 left right busl busr
-    # Place both devices
-    set half [expr {$nf * 0.24}]
-    set cy2 [expr {$cy + 5.57}]
-    place $fet $cx $cy
-    place $fet $cx $cy2
-    set left [expr {$cx - $half - 1.0}]
-    set right [expr {$cx + $half + 1.0}]
+    # Place M1 with its ring's metal1 edge 0.1 um into the rail, and M2 on
+    # M1's top ring edge (the two rings share one row of tap contacts, 0.17 um)
+    set y1 [expr {$y - $ring_y1 - 0.1}]
+    set y2 [expr {$y1 + ($ring_y2 - $ring_y1) - 0.17}]
+    place $fet $x $y1
+    place $fet $x $y2
 
-    # Join the alternating gate contacts by bars on both ends and straps on both sides
-    foreach y0 [list $cy $cy2] {
-        area metal1 $left [expr {$y0 + 2.16}] $right [expr {$y0 + 2.39}]
-        area metal1 $left [expr {$y0 - 2.39}] $right [expr {$y0 - 2.16}]
-        area metal1 $left [expr {$y0 - 2.39}] [expr {$cx - $half - 0.35}] [expr {$y0 + 2.39}]
-        area metal1 [expr {$cx + $half + 0.35}] [expr {$y0 - 2.39}] $right [expr {$y0 + 2.39}]
-    }
+    # Straps 1.5 um wide, 0.2 um clear of the outer strips' metal1 (0.115 um half width)
+    set left2 [expr {$x + $first - 0.315}]
+    set left1 [expr {$left2 - 1.5}]
+    set right1 [expr {$x + $last + 0.315}]
+    set right2 [expr {$right1 + 1.5}]
 
-    # Drop source and drain strips to metal2, odd strips on the cascode node
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$cx + ($k - $nf / 2) * 0.48}]
-        if {$k % 2} {
-            via 1 [expr {$x - 0.13}] [expr {$cy + 0.25}] [expr {$x + 0.13}] [expr {$cy + 1.75}]
-            via 1 [expr {$x - 0.13}] [expr {$cy2 - 1.75}] [expr {$x + 0.13}] [expr {$cy2 - 0.25}]
-        } else {
-            via 1 [expr {$x - 0.13}] [expr {$cy - 1.75}] [expr {$x + 0.13}] [expr {$cy - 0.25}]
-            via 1 [expr {$x - 0.13}] [expr {$cy2 + 0.25}] [expr {$x + 0.13}] [expr {$cy2 + 1.75}]
+    # Gate bus at both ends of each device: the heads' poly, li and metal1
+    # joined into bars, with two more rows of poly contacts beyond the heads.
+    # Offsets from a head's centre: head 0.165 half width, contact 0.085,
+    # contact spacing 0.17 (mcon 0.19), enclosures 0.08 (poly, li) and 0.06 (metal1)
+    foreach yd [list $y1 $y2] {
+        foreach side {1 -1} {
+            set yh [expr {$yd + $side * $head_y}]
+            set near [expr {$yh - $side * 0.165}]
+            area poly [expr {$x + $head_first - 0.165}] [expr {min($near, $yh + $side * 0.845)}] \
+                [expr {$x + $head_last + 0.165}] [expr {max($near, $yh + $side * 0.845)}]
+            set a [expr {$yh + $side * 0.255}]
+            set b [expr {$yh + $side * 0.765}]
+            area pc [expr {$x + $head_first - 0.085}] [expr {min($a, $b)}] [expr {$x + $head_last + 0.085}] [expr {max($a, $b)}]
+            set a [expr {$yh - $side * 0.085}]
+            set b [expr {$yh + $side * 0.845}]
+            area locali [expr {$x + $head_first - 0.165}] [expr {min($a, $b)}] [expr {$x + $head_last + 0.165}] [expr {max($a, $b)}]
+            set a [expr {$yh + $side * 0.275}]
+            set b [expr {$yh + $side * 0.765}]
+            area viali [expr {$x + $head_first - 0.085}] [expr {min($a, $b)}] [expr {$x + $head_last + 0.085}] [expr {max($a, $b)}]
+            set a [expr {$yh - $side * 0.115}]
+            set b [expr {$yh + $side * 0.825}]
+            area metal1 $left1 [expr {min($a, $b)}] $right2 [expr {max($a, $b)}]
         }
+        area metal1 $left1 [expr {$yd - $head_y - 0.825}] $left2 [expr {$yd + $head_y + 0.825}]
+        area metal1 $right1 [expr {$yd - $head_y - 0.825}] $right2 [expr {$yd + $head_y + 0.825}]
     }
-    set busl [expr {$cx - $half - 0.2}]
-    set busr [expr {$cx + $half + 0.2}]
-    area metal2 $busl 0 $busr [expr {$cy - 0.2}]
-    area metal2 $busl [expr {$cy + 0.2}] $busr [expr {$cy2 - 0.2}]
-    area metal2 $busl [expr {$cy2 + 0.2}] $busr [expr {$cy2 + 1.8}]
 
-    # Tie the lower guard ring to the vss bus
-    via 1 [expr {$cx - $half}] [expr {$cy - 2.915}] [expr {$cx + $half}] [expr {$cy - 2.655}]
+    # Feed both straps of each device from a metal3 bus: M1's below its
+    # bottom bar, 2 um wide, M2's above its top bar, 1 um wide
+    set buses {}
+    foreach yd [list $y1 $y2] side {-1 1} height {2.0 1.0} {
+        set yb [expr {$yd + $side * ($head_y + 0.35)}]
+        foreach xs [list [expr {($left1 + $left2) / 2}] [expr {($right1 + $right2) / 2}]] {
+            via 1 3 $xs $yb 1.0 0.5
+        }
+        set box [list [expr {$left1 - 0.05}] [expr {$yb - $height / 2}] [expr {$right2 + 0.05}] [expr {$yb + $height / 2}]]
+        area metal3 {*}$box
+        lappend buses $box
+    }
 
-    # Ground rail
-    area metal1 0 0 $width 2.6
-    area metal2 0 0 $width 2.6
-    via 1 0.6 0.6 [expr {$width - 0.6}] 2.0
+    # Drop each half strip to metal2: M1's even strips (source) below its
+    # centre line, odd strips (cascode node) above; M2 the other way round.
+    # Each via runs 0.25 um clear of the centre line, and its metal1 grows
+    # 0.03 um across the strip, the most that the 0.48 um pitch allows.
+    set length [expr {$strip_half - 0.44}]
+    set centre [expr {0.25 + $length / 2}]
+    set count [llength $strips]
+    for {set index 0} {$index < $count} {incr index} {
+        set xs [expr {$x + [lindex $strips $index 0]}]
+        set side [expr {$index % 2 ? 1 : -1}]
+        via 1 2 $xs [expr {$y1 + $side * $centre}] 0.26 $length 0.03 0.05
+        via 1 2 $xs [expr {$y2 - $side * $centre}] 0.26 $length 0.03 0.05
+    }
+
+    # Metal2 plates 0.2 um past the outer strips: source down into the
+    # rail, cascode node across both devices, drain bar over M2's upper half
+    set plate1 [expr {$x + $first - 0.2}]
+    set plate2 [expr {$x + $last + 0.2}]
+    area metal2 $plate1 [expr {$y - 1.0}] $plate2 [expr {$y1 - 0.2}]
+    area metal2 $plate1 [expr {$y1 + 0.2}] $plate2 [expr {$y2 - 0.2}]
+    set bar [expr {$y2 + 0.2 + $length + 0.1}]
+    area metal2 $plate1 [expr {$y2 + 0.2}] $plate2 $bar
+
+    # Drain bar up to metal4 along its whole length
+    via 2 4 [expr {($plate1 + $plate2) / 2}] [expr {$y2 + $centre}] [expr {$plate2 - $plate1 - 0.1}] $length
+    set drain [list [expr {$plate1 - 0.05}] [expr {$y2 + 0.2}] [expr {$plate2 + 0.05}] [expr {$bar + 0.05}]]
+
+    set outline [list [expr {min($left1, $x + $ring_x1)}] $y [expr {max($right2, $x + $ring_x2)}] [expr {$y2 + $ring_y2}]]
+    return [dict create gate [lindex $buses 0] cascode [lindex $buses 1] drain $drain outline $outline m1 $y1 m2 $y2]
 }
