@@ -12,7 +12,7 @@ source [file join $here draw.tcl]
 source [file join $here stage.tcl]
 
 # Kit devices
-device gersa_drv_fet sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 120 guard 1 viagb 100}
+device gersa_drv_fet sky130_fd_pr__nfet_01v8 [dict merge $::stage_fet {nf 120}]
 device gersa_drv_rgate sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.2}
 device gersa_drv_rload sky130_fd_pr__res_high_po_5p73 {w 5.73 l 3.6}
 device gersa_drv_cout sky130_fd_pr__cap_mim_m3_1 {w 23.3 l 23.3}
@@ -22,73 +22,132 @@ device gersa_drv_cload sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 ny 3}
 load gersa_drv
 select top cell
 
-# Cascode: M1 below, M2 above on a shared guard ring edge
-set nf 120
-set cx 48.0
-set cy 12.5
-set width 112.5
-cascode gersa_drv_fet
+# Half extents of each part, from its cell
+foreach part {fet rgate rload cout cbypass cload} {
+    lassign [dict get $::shape(gersa_drv_$part) extent] x1 y1 x2 y2
+    set half($part) $x2
+    set tall($part) $y2
+}
 
-# Gate resistor Rg from gate2 to vb_cs2
-set rgate [expr {$left - 2.6}]
-place gersa_drv_rgate $rgate [expr {$cy + 2.5}]
-area metal1 [expr {$left - 4.4}] [expr {$cy - 0.9}] [expr {$left + 0.1}] [expr {$cy + 0.8}]
-via 1 [expr {$left - 4.35}] [expr {$cy - 0.7}] [expr {$left - 3.85}] [expr {$cy + 0.6}]
-area metal2 [expr {$left - 4.4}] [expr {$cy - 0.75}] [expr {$left - 3.8}] 20.5
-area metal2 0 19.5 [expr {$left - 3.8}] 20.5
-area metal1 [expr {$rgate - 0.655}] [expr {$cy + 6.0}] [expr {$rgate + 0.655}] 23.0
-area metal1 0 22.0 [expr {$rgate + 0.655}] 23.0
+# Ground rail along the bottom edge, 4 um on metal1 and metal2 (see the
+# current table in the design note); parts keep 1 um from the cell edges
+# and 0.6 um above the rail
+set rail 4.0
+set edge 1.0
+set above [expr {$rail + 0.6}]
 
-# Cascode gate to the bypass MIMs Cbyp1, Cbyp2
-area metal1 [expr {$left - 1.0}] [expr {$cy2 - 0.27}] [expr {$left + 0.1}] [expr {$cy2 + 1.48}]
-stack 1 3 [expr {$left - 0.95}] [expr {$cy2 - 0.22}] [expr {$left + 0.05}] [expr {$cy2 + 1.43}]
-area metal3 9.0 [expr {$cy2 - 0.27}] [expr {$left + 0.1}] [expr {$cy2 + 1.48}]
-via 3 9.2 [expr {$cy2 - 0.17}] 11.0 [expr {$cy2 + 1.38}]
-area metal4 9.15 [expr {$cy2 - 0.22}] 11.05 27.0
-place gersa_drv_cbypass 14.0 52.2
-area metal3 1.0 0.3 7.0 26.4
-via 2 1.3 0.6 6.7 2.0
-area metal4 0 38.0 1.5 41.0
+# Rg 2.6 um in from the left edge, past the bypass MIMs' ground strap,
+# then the gate2 spine on metal3, 2 um wide, 0.6 um right of Rg, from the
+# bottom edge to Rg's lower head; M1's gate bus overlaps its right 0.5 um
+set xgate [expr {$edge + 2.6 + $half(rgate)}]
+set ygate [expr {$above + $tall(rgate)}]
+place gersa_drv_rgate $xgate $ygate
+set spine1 [expr {$xgate + $half(rgate) + 0.6}]
+set spine2 [expr {$spine1 + 2.0}]
+set left [dict get $::shape(gersa_drv_fet) strips]
+set xfet [expr {$spine2 - 0.45 - [lindex $left 0 0] + 1.815}]
+set pair [cascode gersa_drv_fet $xfet $rail]
+lassign [dict get $pair outline] ox1 oy1 ox2 oy2
+lassign [terminal gersa_drv_rgate $xgate $ygate bottom] hx hy
+area metal3 $spine1 0 $spine2 [expr {$hy + 0.75}]
+via 1 3 $hx $hy 0.6 1.5
+area metal3 [expr {$hx - 0.4}] [expr {$hy - 0.75}] $spine2 [expr {$hy + 0.75}]
 
-# Drain up to metal4, into Cout1 and the load resistors
-via 2 [expr {$busl + 1.2}] [expr {$cy2 + 0.35}] [expr {$busr - 1.2}] [expr {$cy2 + 1.65}]
-via 3 [expr {$busl + 1.2}] [expr {$cy2 + 0.35}] [expr {$busr - 1.2}] [expr {$cy2 + 1.65}]
-area metal4 [expr {$busl + 1.2}] [expr {$cy2 + 0.3}] [expr {$busr - 1.2}] [expr {$cy2 + 1.7}]
-place gersa_drv_cout 45.0 37.0
-area metal4 36.0 [expr {$cy2 + 0.3}] 52.0 26.0
-area metal4 40.0 48.0 48.0 97.8
-area metal4 57.08 48.0 58.5 97.8
+# Rg's other head (vb_cs2) up to the top edge on metal2, 1 um wide
+lassign [terminal gersa_drv_rgate $xgate $ygate top] tx ty
+via 1 2 $tx $ty 0.6 1.5
 
-# Load resistors Rload1, Rload2 from drain2 to load, and the load MIMs Cload1 to Cload3
-place gersa_drv_rload 64.0 30.0
-place gersa_drv_rload 72.0 30.0
-area metal4 61.0 [expr {$cy2 + 0.3}] 75.0 28.05
-stack 1 4 61.5 26.45 66.5 27.95
-stack 1 4 69.5 26.45 74.5 27.95
-stack 1 4 61.5 32.05 66.5 33.55
-stack 1 4 69.5 32.05 74.5 33.55
-area metal4 61.45 31.0 81.0 33.6
-place gersa_drv_cload 95.93 49.8
-area metal3 82.0 0.3 110.0 3.1
-via 2 82.3 0.6 109.7 2.0
+# Cbyp1, Cbyp2 above Rg: a metal4 strap 1 um wide from the left end of M2's
+# gate bus (vb_cas2), 0.5 um clear of the drain's metal4, enters the top
+# plate at least 2.5 um inside its right edge, clear of the bottom plate's
+# own metal4 strip
+lassign [dict get $pair cascode] cx1 cy1 cx2 cy2
+set strap [expr {$cx1 + 0.55}]
+via 3 4 $strap [expr {($cy1 + $cy2) / 2}] 0.6 0.6
+lassign [dict get $::shape(gersa_drv_cbypass) plate] bpx1 bpy1 bpx2 bpy2
+set xbypass [expr {max($edge + $half(cbypass), $strap + 3.0 - $bpx2)}]
+set ybypass [expr {max($ty, $oy2) + 2.0 + $tall(cbypass)}]
+place gersa_drv_cbypass $xbypass $ybypass
+lassign [terminal gersa_drv_cbypass $xbypass $ybypass plate] bx1 by1 bx2 by2
+area metal4 [expr {$strap - 0.5}] $cy1 [expr {$strap + 0.5}] [expr {$by1 + 1.0}]
 
-# Ports on the cell edge
-pin gate2 metal2 0 19.5 0.4 20.5
-pin drain2 metal4 40.0 97.4 48.0 97.8
-pin rf_out metal4 57.08 97.4 58.5 97.8
-pin vb_cs2 metal1 0 22.0 0.4 23.0
-pin vb_cas2 metal4 0 38.0 0.4 41.0
-pin vss metal1 0 0 0.4 2.6
+# Cbyp1, Cbyp2 bottom plate down the left edge on metal3 to the rail
+lassign [terminal gersa_drv_cbypass $xbypass $ybypass bottomplate] bb1 bb2 bb3 bb4
+area metal3 $bb1 [expr {$rail - 3.0}] [expr {$bb1 + 2.0}] [expr {$bb2 + 0.5}]
+via 2 3 [expr {$bb1 + 1.0}] [expr {$rail - 2.0}] 1.4 1.5
 
-# Save and write before the DRC run, because loading the DRC style drops the RPM layer from a later GDS
-save gersa_drv
-gds write gersa_drv.gds
+# Drain: metal4 3 um wide from the drain bar right to a trunk 1 um past
+# the pair, which runs from drain2 at the bottom edge up into Cout
+lassign [dict get $pair drain] dx1 dy1 dx2 dy2
+set down1 [expr {$ox2 + 1.0}]
+set down2 [expr {$down1 + 3.0}]
+area metal4 $dx1 $dy1 $down2 [expr {$dy1 + 3.0}]
 
-# Check
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "gersa_drv DRC errors: [drc list count total]"
-puts [drc listall why]
+# Rload1, Rload2 right of the trunk, lower heads (drain2) on a metal4 stub
+# from the trunk, upper heads (load) on metal4 to the top plates of Cload1
+# to Cload3
+set xr1 [expr {$down2 + 1.0 + $half(rload)}]
+set xr2 [expr {$xr1 + 2 * $half(rload) + 1.0}]
+set yr [expr {$above + $tall(rload)}]
+foreach xr [list $xr1 $xr2] {
+    place gersa_drv_rload $xr $yr
+    lassign [terminal gersa_drv_rload $xr $yr bottom] sx sy
+    via 1 4 $sx $sy 4.5 1.5
+    lassign [terminal gersa_drv_rload $xr $yr top] ux uy
+    via 1 4 $ux $uy 4.5 1.5
+}
+area metal4 $down2 [expr {$sy - 0.8}] [expr {$xr2 + 2.3}] [expr {$sy + 0.8}]
+
+# Cout 1.5 um above the load resistors and the pair, its top plate's left
+# edge 0.5 um left of the trunk
+lassign [dict get $::shape(gersa_drv_cout) plate] opx1 opy1 opx2 opy2
+set xcout [expr {$down1 - 0.5 - $opx1}]
+set ycout [expr {max($yr + $tall(rload), $oy2) + 1.5 + $tall(cout)}]
+place gersa_drv_cout $xcout $ycout
+lassign [terminal gersa_drv_cout $xcout $ycout plate] cpx1 cpy1 cpx2 cpy2
+area metal4 $down1 0 $down2 [expr {$cpy1 + 2.0}]
+
+# Cout's bottom plate (rf_out) down to the bottom edge on metal3, right of
+# Rload2
+lassign [terminal gersa_drv_cout $xcout $ycout bottomplate] ob1 ob2 ob3 ob4
+set out1 [expr {$ob3 - 3.0}]
+set out2 $ob3
+area metal3 $out1 0 $out2 [expr {$ob2 + 0.5}]
+
+# Cload1 to Cload3 at the right, 1.5 um clear of Cout and Rload2, fed
+# through a stub 2 um into the lowest top plate
+set xload [expr {max($ob3, $xr2 + $half(rload)) + 1.5 + $half(cload)}]
+set yload [expr {$above + 1.0 + $tall(cload)}]
+place gersa_drv_cload $xload $yload
+lassign [terminal gersa_drv_cload $xload $yload plate] lx1 ly1 lx2 ly2
+area metal4 [expr {$xr1 - 2.3}] [expr {$uy - 0.8}] [expr {$lx1 + 2.0}] [expr {$uy + 0.8}]
+
+# Cload bottom plate down to the rail on metal3
+lassign [terminal gersa_drv_cload $xload $yload bottomplate] lb1 lb2 lb3 lb4
+area metal3 [expr {$lb1 + 4.0}] [expr {$rail - 3.0}] [expr {$lb3 - 4.0}] [expr {$lb2 + 0.5}]
+via 2 3 $xload [expr {$rail - 2.0}] [expr {$lb3 - $lb1 - 10.0}] 1.5
+
+# Cell outline
+set width [expr {$xload + $half(cload) + $edge}]
+set height [expr {max($yload + $tall(cload), $ybypass + $tall(cbypass)) + $edge}]
+
+# Ground rail with a via1 array, 0.6 um inside its edges
+area metal1 0 0 $width $rail
+area metal2 0 0 $width $rail
+via 1 2 [expr {$width / 2}] [expr {$rail / 2}] [expr {$width - 1.2}] [expr {$rail - 1.2}]
+
+# vb_cs2 and vb_cas2 up to the top edge
+area metal2 [expr {$tx - 0.5}] $ty [expr {$tx + 0.5}] $height
+area metal4 [expr {$bx1 + 1.0}] $by2 [expr {$bx1 + 3.0}] $height
+
+# Ports: signal and ground on the bottom edge (the decoupling block), bias
+# on the top edge (the mirror)
+pin gate2 metal3 $spine1 0 $spine2 0.4
+pin drain2 metal4 $down1 0 $down2 0.4
+pin rf_out metal3 $out1 0 $out2 0.4
+pin vss metal2 0 0 $width 0.4
+pin vb_cs2 metal2 [expr {$tx - 0.5}] [expr {$height - 0.4}] [expr {$tx + 0.5}] $height
+pin vb_cas2 metal4 [expr {$bx1 + 1.0}] [expr {$height - 0.4}] [expr {$bx1 + 3.0}] $height
+
+finish gersa_drv
 quit -noprompt

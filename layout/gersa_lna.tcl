@@ -78,15 +78,15 @@ lassign [terminal gersa_lna_cshunt $xshunt $yshunt bottomplate] qx1 qy1 qx2 qy2
 area metal3 [expr {$px1 + 5.0}] [expr {$rail - 3.0}] [expr {$px2 - 1.0}] [expr {$qy1 + 0.5}]
 via 2 3 [expr {($px1 + $px2) / 2 + 2.0}] [expr {$rail - 2.0}] [expr {$px2 - $px1 - 7.0}] 1.5
 
-# C1, C2 above the bottom row: a metal4 strap 1 um wide from the left end
-# of M2's gate bus (vb_cas1), 0.5 um clear of the drain's metal4, enters the
-# top plate 2 um inside its right edge, clear of the bottom plate's own
-# metal4 strip
+# C1, C2 above the bottom row: a metal4 strap 1 um wide from the left end of M2's
+# gate bus (vb_cas1), 0.5 um clear of the drain's metal4, enters the top
+# plate at least 2.5 um inside its right edge, clear of the bottom plate's
+# own metal4 strip
 lassign [dict get $pair cascode] cx1 cy1 cx2 cy2
 set strap [expr {$cx1 + 0.55}]
 via 3 4 $strap [expr {($cy1 + $cy2) / 2}] 0.6 0.6
 lassign [dict get $::shape(gersa_lna_cbypass) plate] bpx1 bpy1 bpx2 bpy2
-set xbypass [expr {$strap + 1.0 - $bpx2 + 2.0}]
+set xbypass [expr {max($edge + $half(cbypass), $strap + 3.0 - $bpx2)}]
 set ybypass [expr {max($py2, $ty, $oy2) + 2.0 + $tall(cbypass)}]
 place gersa_lna_cbypass $xbypass $ybypass
 lassign [terminal gersa_lna_cbypass $xbypass $ybypass plate] bx1 by1 bx2 by2
