@@ -21,7 +21,7 @@ GROUND_INDUCTANCES := 0,0.1n,0.2n,0.3n,0.4n,0.5n
 
 .PHONY: all netlists sequencer layout model step-bound bursts plots test seq-bench sim-tt signoff check crossings mismatch ground-sweep clean
 
-DRAWN := gersa_bias gersa_mirror gersa_lna gersa_drv
+DRAWN := gersa_bias gersa_mirror gersa_lna gersa_drv gersa_decap
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 
 all: netlists sequencer layout model step-bound
@@ -35,6 +35,7 @@ layout: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).tcl),build/layout
 # Draw each block with the kit's device generators
 build/layout/gersa_bias.gds build/layout/gersa_mirror.gds: layout/draw.tcl
 build/layout/gersa_lna.gds build/layout/gersa_drv.gds: layout/draw.tcl layout/stage.tcl
+build/layout/gersa_decap.gds: layout/draw.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
