@@ -60,13 +60,14 @@ proc cascode {fet x y} {
         area metal1 $right1 [expr {$yd - $head_y - 0.825}] $right2 [expr {$yd + $head_y + 0.825}]
     }
 
-    # Feed both straps of each device from a metal3 bus: M1's below its
-    # bottom bar, 2 um wide, M2's above its top bar, 1 um wide
+    # Feed both straps of each device from a metal3 bus. M1's bus is 2 um
+    # wide, 1 um below M1's centre line, on via stacks 3 um long that stay
+    # clear of the rail; M2's is 1 um wide above its top bar, clear of the
+    # drain's via stack
     set buses {}
-    foreach yd [list $y1 $y2] side {-1 1} height {2.0 1.0} {
-        set yb [expr {$yd + $side * ($head_y + 0.35)}]
+    foreach yb [list [expr {$y1 - 1.0}] [expr {$y2 + $head_y + 0.35}]] height {2.0 1.0} stack {3.0 0.5} {
         foreach xs [list [expr {($left1 + $left2) / 2}] [expr {($right1 + $right2) / 2}]] {
-            via 1 3 $xs $yb 1.0 0.5
+            via 1 3 $xs $yb 1.0 $stack
         }
         set box [list [expr {$left1 - 0.05}] [expr {$yb - $height / 2}] [expr {$right2 + 0.05}] [expr {$yb + $height / 2}]]
         area metal3 {*}$box
