@@ -35,28 +35,32 @@ set edge 1.0
 set gap 1.5
 
 # Resistor row on the vdd bus: the heads' metal4 pads end 0.4 um from the
-# row's centre line, and metal5 keeps 2.3 um from it (met5.2, 1.6 um apart)
+# row's centre line, and metal5 keeps 2.3 um from it (met5.2, 1.6 um
+# apart); the row's centre at 6.3 um leaves the vdd bus 4 um of metal5
 set yrow [expr {$edge + 5.3}]
 set xlna [expr {$edge + $half(rlna)}]
 place gersa_decap_rlna $xlna $yrow
 
-# MIM columns left to right: two of Clna, one of Cvdd, five of Cdrv
+# MIM columns left to right: two of Clna (ten units), one of Cvdd (six),
+# five of Cdrv (thirty)
 set pitch [expr {2 * $half(column) + $gap}]
 set columns {}
-for {set index 0} {$index < 8} {incr index} {
+for {set index 0} {$index < 2 + 1 + 5} {incr index} {
     lappend columns [expr {$edge + $half(column) + $index * $pitch}]
 }
 set xvdd [lindex $columns 2]
 
-# Rdrv's row starts past Cvdd's strap to the vdd bus, which runs down at
-# Cvdd's top-plate link (0.73 um left of the column's centre)
+# Rdrv's row starts 1.6 um (met5.2) past Cvdd's strap to the vdd bus,
+# which is 3 um wide and runs down at Cvdd's top-plate link; the generator
+# draws that link from 0.99 to 0.47 um left of the column's centre
 set stub 0.73
 set feed1 [expr {$xvdd - $stub - 1.5}]
 set feed2 [expr {$xvdd - $stub + 1.5}]
 set xdrv [expr {$feed2 + 1.6 + $half(rdrv)}]
 place gersa_decap_rdrv $xdrv $yrow
 
-# Each head up to metal4
+# Each head up to metal4, the cut area inside the head's contact (5.57 by
+# 1.99 um)
 foreach row {rlna rdrv} x [list $xlna $xdrv] {
     foreach kind {top bottom} {
         foreach head [dict get $::shape(gersa_decap_$row) $kind] {
@@ -69,7 +73,8 @@ foreach row {rlna rdrv} x [list $xlna $xdrv] {
 # Cell width from the last column
 set width [expr {[lindex $columns end] + $half(column) + $edge}]
 
-# vdd bus along the bottom edge on metal4 and metal5
+# vdd bus along the bottom edge on metal4 and metal5, its via4 array
+# 0.4 um inside the metal5 (via4 enclosure 0.31 um) and 1 um from the ends
 set low4 [expr {$yrow - 0.4}]
 set low5 [expr {$yrow - 2.3}]
 area metal4 0 0 $width $low4
@@ -77,7 +82,8 @@ area metal5 0 0 $width $low5
 via 4 5 [expr {$width / 2}] [expr {$low5 / 2}] [expr {$width - 2.0}] [expr {$low5 - 0.8}]
 
 # Branch buses above the rows, 15.6 um on metal4 and 13.7 um on metal5,
-# vdd_lna from the left edge and vdd_drv to the right edge
+# vdd_lna from the left edge and vdd_drv to the right edge, with via4 as
+# on the vdd bus
 set high4 [expr {$yrow + 0.4}]
 set high5 [expr {$yrow + 2.3}]
 set top [expr {$yrow + 16.0}]
@@ -90,7 +96,8 @@ foreach {x1 x2} [list 0 $lna2 $drv1 $width] {
 }
 
 # Columns 0.5 um above the branch buses, each fed by a metal4 tab 3 um wide
-# at its top-plate link, clear of the bottom plate's metal4 strip
+# at its top-plate link, 0.5 um into the bus and 0.3 um into the column,
+# clear of the bottom plate's metal4 strip
 set base [expr {$top + 0.5}]
 set cells [list gersa_decap_clna gersa_decap_clna gersa_decap_column \
     gersa_decap_column gersa_decap_column gersa_decap_column gersa_decap_column gersa_decap_column]
@@ -104,11 +111,12 @@ foreach x $columns cell $cells {
     area metal4 [expr {$x - $stub - 1.5}] [expr {$top - 0.5}] [expr {$x - $stub + 1.5}] [expr {$base + 0.3}]
 }
 
-# Cvdd's tab runs on down to the vdd bus
+# Cvdd's tab runs on down, 0.5 um into the vdd bus
 area metal4 $feed1 [expr {$low4 - 0.5}] $feed2 $base
 
 # vss bus on metal3 1.5 um above the tallest column, 3 um high; each
-# column's bottom plate reaches it over its full width
+# column's bottom plate reaches it over its full width, from 1 um inside
+# the plate to 0.1 um into the bus
 set vss1 [expr {$summit + $gap}]
 set vss2 [expr {$vss1 + 3.0}]
 area metal3 $edge $vss1 [expr {$width - $edge}] $vss2
@@ -134,9 +142,11 @@ foreach x [concat $cin $ccc] {
     place gersa_decap_block $x $ysignal
 }
 
-# Join each group's bottom plates by a metal3 bar 2 um below the row,
-# entered by a 6 um tab from each plate, and its top plates by a metal4 bar
-# 0.5 um above the row, entered by a 2 um stub at each plate's centre
+# Join each group's bottom plates by a metal3 bar 2 um high and 2 um below
+# the row, entered by a 6 um tab that reaches 0.5 um into each plate, and
+# its top plates by a metal4 bar 2 um high and 0.5 um above the row,
+# entered by a 2 um stub from 1 um inside each plate; the bars run 3 um
+# past the outer blocks' centres
 set row1 [expr {$ysignal - $tall(block)}]
 set row2 [expr {$ysignal + $tall(block)}]
 set bar1 [expr {$row2 + 0.5}]
@@ -156,21 +166,23 @@ foreach group [list $cin $ccc] {
     }
 }
 
-# Ground rail along the top edge on metal1 and metal2, 1 um above the bars
+# Ground rail along the top edge on metal1 and metal2, 4 um high and 1 um
+# above the bars, with a via1 array 0.6 um inside its edges
 set rail1 [expr {$bar2 + 1.0}]
 set height [expr {$rail1 + 4.0}]
 area metal1 0 $rail1 $width $height
 area metal2 0 $rail1 $width $height
 via 1 2 [expr {$width / 2}] [expr {($rail1 + $height) / 2}] [expr {$width - 1.2}] 2.8
 
-# Ground straps from the vss bus up to the rail
+# Ground straps from the vss bus up to the rail, via2 0.2 um inside them
 foreach {x1 x2} [list $strap1 [expr {$strap1 + 2.0}] $strap2 [expr {$strap2 + 2.0}] $strap3 [expr {$width - $edge}]] {
     area metal3 $x1 $vss1 $x2 $height
     via 2 3 [expr {($x1 + $x2) / 2}] [expr {($rail1 + $height) / 2}] [expr {$x2 - $x1 - 0.4}] 2.8
 }
 
-# Signal ports up through the rail: top plates on metal4 from the bars,
-# bottom plates on metal3 from the last block of each group, 3 um wide
+# Signal ports 3 um wide up through the rail: top plates on metal4 from
+# 1 um inside the bars' left ends, bottom plates on metal3 from 5 um above
+# the centre of the last block of each group, 4 um right of it
 set in1 [expr {[lindex $cin 0] - $half(block) + 1.0}]
 set cc1 [expr {[lindex $ccc 0] - $half(block) + 1.0}]
 set gate1 [expr {[lindex $cin end] + 4.0}]
@@ -180,16 +192,17 @@ area metal4 $cc1 $bar1 [expr {$cc1 + 3.0}] $height
 area metal3 $gate1 [expr {$ysignal + 5.0}] [expr {$gate1 + 3.0}] $height
 area metal3 $gate2 [expr {$ysignal + 5.0}] [expr {$gate2 + 3.0}] $height
 
-# Ports: signal and ground on the top edge (the stages), vdd on the bottom
-# edge, each branch on its own side edge
-pin in_match metal4 $in1 [expr {$height - 0.4}] [expr {$in1 + 3.0}] $height
-pin gate1 metal3 $gate1 [expr {$height - 0.4}] [expr {$gate1 + 3.0}] $height
-pin drain1 metal4 $cc1 [expr {$height - 0.4}] [expr {$cc1 + 3.0}] $height
-pin gate2 metal3 $gate2 [expr {$height - 0.4}] [expr {$gate2 + 3.0}] $height
-pin vss metal2 0 [expr {$height - 0.4}] $width $height
-pin vdd metal5 0 0 $width 0.4
-pin vdd_lna metal5 0 $high5 0.4 $top
-pin vdd_drv metal5 [expr {$width - 0.4}] $high5 $width $top
+# Ports 0.4 um deep: signal and ground on the top edge (the stages), vdd
+# on the bottom edge, each branch on its own side edge
+set deep 0.4
+pin in_match metal4 $in1 [expr {$height - $deep}] [expr {$in1 + 3.0}] $height
+pin gate1 metal3 $gate1 [expr {$height - $deep}] [expr {$gate1 + 3.0}] $height
+pin drain1 metal4 $cc1 [expr {$height - $deep}] [expr {$cc1 + 3.0}] $height
+pin gate2 metal3 $gate2 [expr {$height - $deep}] [expr {$gate2 + 3.0}] $height
+pin vss metal2 0 [expr {$height - $deep}] $width $height
+pin vdd metal5 0 0 $width $deep
+pin vdd_lna metal5 0 $high5 $deep $top
+pin vdd_drv metal5 [expr {$width - $deep}] $high5 $width $top
 
 finish gersa_decap
 quit -noprompt

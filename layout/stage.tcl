@@ -5,11 +5,11 @@
 # ring sits 1.1 um out (0.345 by default) to leave room for the gate bus.
 set ::stage_fet {w 4 l 0.15 guard 1 viagb 100 min_allc 0 set_y_to_guard 1.1}
 
-# Draw M1 on the ground rail whose top edge is at y and M2 above it, centred
-# on x. Returns the boxes that the stage wires to: gate (M1's gate bus,
-# metal3), cascode (M2's gate bus, metal3), drain (metal4 over M2) and the
-# outline of the pair.
-proc cascode {fet x y} {
+# Draw M1 on the ground rail whose top edge is at y and M2 above it, with
+# the left edge of their gate straps at left. Returns the boxes that the
+# stage wires to: gate (M1's gate bus, metal3), cascode (M2's gate bus,
+# metal3), drain (metal4 over M2) and the outline of the pair.
+proc cascode {fet left y} {
     set strips [dict get $::shape($fet) strips]
     set heads [dict get $::shape($fet) top]
     lassign [dict get $::shape($fet) ring] ring_x1 ring_y1 ring_x2 ring_y2
@@ -18,7 +18,15 @@ proc cascode {fet x y} {
     set head_first [lindex $heads 0 0]
     set head_last [lindex $heads end 0]
     set head_y [lindex $heads 0 1]
-    set strip_half [expr {[lindex $strips 0 2]}]
+    set strip_half [lindex $strips 0 2]
+
+    # Straps 1.5 um wide, 0.2 um clear of the outer strips' metal1 (0.115 um
+    # half width), so each outer strip lies 1.815 um inside its strap's edge
+    set x [expr {$left - $first + 1.815}]
+    set left1 $left
+    set left2 [expr {$left1 + 1.5}]
+    set right1 [expr {$x + $last + 0.315}]
+    set right2 [expr {$right1 + 1.5}]
 
     # Place M1 with its ring's metal1 edge 0.1 um into the rail, and M2 on
     # M1's top ring edge (the two rings share one row of tap contacts, 0.17 um)
@@ -27,16 +35,14 @@ proc cascode {fet x y} {
     place $fet $x $y1
     place $fet $x $y2
 
-    # Straps 1.5 um wide, 0.2 um clear of the outer strips' metal1 (0.115 um half width)
-    set left2 [expr {$x + $first - 0.315}]
-    set left1 [expr {$left2 - 1.5}]
-    set right1 [expr {$x + $last + 0.315}]
-    set right2 [expr {$right1 + 1.5}]
-
     # Gate bus at both ends of each device: the heads' poly, li and metal1
     # joined into bars, with two more rows of poly contacts beyond the heads.
-    # Offsets from a head's centre: head 0.165 half width, contact 0.085,
-    # contact spacing 0.17 (mcon 0.19), enclosures 0.08 (poly, li) and 0.06 (metal1)
+    # Offsets outward from a head's centre: the head is 0.33 um of poly
+    # (0.165), its contact 0.17 um (0.085); the new contact rows start one
+    # licon spacing out (0.085 + 0.17 = 0.255) and hold two 0.17 um rows at
+    # 0.34 um pitch (to 0.765); mcon keeps 0.19 um from the head's mcon
+    # (0.275); poly and li enclose the rows by 0.08 um (0.845), metal1 by
+    # 0.06 um (0.825) and the head's own metal1 reaches 0.115 um inward
     foreach yd [list $y1 $y2] {
         foreach side {1 -1} {
             set yh [expr {$yd + $side * $head_y}]
@@ -60,10 +66,11 @@ proc cascode {fet x y} {
         area metal1 $right1 [expr {$yd - $head_y - 0.825}] $right2 [expr {$yd + $head_y + 0.825}]
     }
 
-    # Feed both straps of each device from a metal3 bus. M1's bus is 2 um
-    # wide, 1 um below M1's centre line, on via stacks 3 um long that stay
-    # clear of the rail; M2's is 1 um wide above its top bar, clear of the
-    # drain's via stack
+    # Feed both straps of each device from a metal3 bus through via stacks
+    # 1 um across the strap. M1's bus is 2 um wide, 1 um below M1's centre
+    # line, on stacks 3 um long that stay clear of the rail; M2's is 1 um
+    # wide over its top bar (0.35 um out from the heads), on stacks 0.5 um
+    # long, clear of the drain's via stack
     set buses {}
     foreach yb [list [expr {$y1 - 1.0}] [expr {$y2 + $head_y + 0.35}]] height {2.0 1.0} stack {3.0 0.5} {
         foreach xs [list [expr {($left1 + $left2) / 2}] [expr {($right1 + $right2) / 2}]] {
@@ -76,8 +83,9 @@ proc cascode {fet x y} {
 
     # Drop each half strip to metal2: M1's even strips (source) below its
     # centre line, odd strips (cascode node) above; M2 the other way round.
-    # Each via runs 0.25 um clear of the centre line, and its metal1 grows
-    # 0.03 um across the strip, the most that the 0.48 um pitch allows.
+    # Each via runs from 0.25 um off the centre line to 0.19 um short of the
+    # strip's end, and its metal1 grows 0.03 um across the strip, the most
+    # that the 0.48 um pitch allows.
     set length [expr {$strip_half - 0.44}]
     set centre [expr {0.25 + $length / 2}]
     set count [llength $strips]
@@ -88,8 +96,9 @@ proc cascode {fet x y} {
         via 1 2 $xs [expr {$y2 - $side * $centre}] 0.26 $length 0.03 0.05
     }
 
-    # Metal2 plates 0.2 um past the outer strips: source down into the
-    # rail, cascode node across both devices, drain bar over M2's upper half
+    # Metal2 plates 0.2 um past the outer strips and 0.2 um off the centre
+    # lines: source 1 um down into the rail, cascode node across both
+    # devices, drain bar over M2's upper half to 0.05 um past its vias' pads
     set plate1 [expr {$x + $first - 0.2}]
     set plate2 [expr {$x + $last + 0.2}]
     area metal2 $plate1 [expr {$y - 1.0}] $plate2 [expr {$y1 - 0.2}]
@@ -97,7 +106,7 @@ proc cascode {fet x y} {
     set bar [expr {$y2 + 0.2 + $length + 0.1}]
     area metal2 $plate1 [expr {$y2 + 0.2}] $plate2 $bar
 
-    # Drain bar up to metal4 along its whole length
+    # Drain bar up to metal4 along its whole length, the pads flush with the bar
     via 2 4 [expr {($plate1 + $plate2) / 2}] [expr {$y2 + $centre}] [expr {$plate2 - $plate1 - 0.1}] $length
     set drain [list [expr {$plate1 - 0.05}] [expr {$y2 + 0.2}] [expr {$plate2 + 0.05}] [expr {$bar + 0.05}]]
 
