@@ -22,10 +22,10 @@ Row                          Contents
 ============================ ====================================================================
 Ground rail                  4 um of metal1 and metal2 along the top edge, which meets the
                              stages' rails
-Signal row                   Cin1, Cin2 at the left, under the input stage's in_match and gate1,
-                             then Ccc1 to Ccc4 under the meeting of the two stages; top plates
-                             joined by a metal4 bar above the row, bottom plates by a metal3
-                             bar below it
+Signal row                   Cin1, Cin2 at the left end, below the input stage's input, then
+                             Ccc1 to Ccc4 between the input stage's drain and the driver's
+                             gate; top plates joined by a metal4 bar above the row, bottom
+                             plates by a metal3 bar below it
 vss bus                      metal3, 3 um high, tied to the rail by metal3 straps beside each
                              group of the signal row and over the whole width right of Ccc4
 Supply MIM columns           two columns of five (Clna) under the input stage, one of six
@@ -67,6 +67,29 @@ Area
 a2ed8af gave a cell of 267.4 by 252.5 um (67516 um2) and 5130 fF of
 extracted wiring capacitance. The 46 supply MIMs of 30 by 30 um take
 41400 um2 of plate, 61 % of the cell.
+
+S21 with the block extracted
+----------------------------
+
+``signoff run -j 1 signoff/gersa_decap.toml`` at 36e39f7 simulated the s21
+row with gersa_decap extracted (capacitance only) and every other block
+from its schematic. Every corner met the row; the run as a whole failed on
+the DRC item below.
+
+======== =========================
+Corner   S21 at 2.44 GHz
+======== =========================
+tt       18.02 dB
+ss_hot   19.55 dB
+ss_cold  18.63 dB
+ff_hot   15.04 dB
+ff_cold  14.53 dB
+limit    at least 9 dB
+======== =========================
+
+``signoff sim -j 1 signoff/gersa.toml sparams --corner tt --schematic
+--samples 0`` at a2ed8af gave 18.07 dB with every block from its
+schematic, so the extracted block costs 0.05 dB at tt.
 
 Series resistance of the supply branches
 ----------------------------------------

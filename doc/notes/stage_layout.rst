@@ -47,7 +47,7 @@ The input stage's drain current enters at drain1 and runs on a 3 um
 metal4 strap straight into the drain bar. The load MIMs C4 to C6 hang off
 that strap through a stub into their lowest top plate, so no direct current
 passes the 0.52 um links between their top plates. The driver is drawn the
-same way: the drain trunk runs from drain2 to the drain bar and on up into
+same way. Its drain trunk runs from drain2 to the drain bar and on up into
 Cout, and the load resistors take their drain2 ends from a stub off the
 trunk.
 
@@ -74,7 +74,7 @@ the finger heads into one gate bus: a poly bar with two more rows of poly
 contacts beyond the heads, an li bar with a row of mcon, and a metal1 bar
 0.94 um wide. Metal1 straps 1.5 um wide join the two bars of a device at
 its left and right ends. M1's straps are fed by via stacks (via1 and via2,
-3 um long) from a metal3 bus 2 um wide that runs under M1 from the gate
+3 um long) from a metal3 bus 2 um wide over M1's lower half, from the gate
 spine to the far strap, so each bar is fed from both ends and each finger
 from both of its ends. M2's straps are fed the same way from a metal3 bus
 1 um wide above M2, which carries vb_cas.
@@ -131,11 +131,12 @@ The limits come from the technology LEF
 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 (DCCURRENTDENSITY AVERAGE, Iavg_max at Tj = 90 C): metal1 and metal2
 2.8 mA/um, metal3 and metal4 6.8 mA/um, mcon 0.36 mA, via1 0.29 mA, via2
-and via3 0.48 mA a cut. The LEF gives no limit for li or licon. The stage
-currents at ff 85 C are taken as 3.0 mA and 8.0 mA (estimate), about 1.5
-times the 1.90 and 5.23 mA of the supply bench at tt in the design note
-"Stage currents", which covers the ff corner's higher bias and supply. Cut
-counts were read from build/layout/CELL.gds at a2ed8af.
+and via3 0.48 mA a cut. The LEF gives no limit for li or licon. ``signoff sim
+-j 1 signoff/gersa.toml supply --corner ff_hot --samples 0`` at 923c397
+(both stages extracted, 85 C and 1.98 V) gave stage1_ma = 2.27 mA and
+stage2_ma = 6.29 mA. The tables size for 3.0 mA and 8.0 mA, about 1.3
+times those figures, as a margin for a mismatch sample that runs high.
+Cut counts were read from build/layout/CELL.gds at a2ed8af.
 
 gersa_lna at 3.0 mA:
 
@@ -199,6 +200,56 @@ DRC (KLayout and Magic)         0 errors           0 errors
 LVS                             match              match
 Extracted wiring capacitance    614 fF             890 fF
 =============================== ================== ==================
+
+``signoff run -j 1 signoff/gersa_lna.toml`` at 923c397 and ``signoff run
+-j 1 signoff/gersa_drv.toml`` at 923c397 each ended in SIGNOFF PASS, with
+the stage extracted (capacitance only) and every other block from its
+schematic. The planted missing-via fault was caught by LVS of gersa_drv.
+The driver's run ran its five compression corners in 19 min.
+
+======== ========================== ==================================
+Corner   S11 (gersa_lna extracted)  Compression (gersa_drv extracted)
+======== ========================== ==================================
+tt       -15.8 dB                   0.20 dB
+ss_hot   -10.6 dB                   0.17 dB
+ss_cold  -11.1 dB                   0.09 dB
+ff_hot   -26.1 dB                   0.19 dB
+ff_cold  -24.6 dB                   0.24 dB
+limit    at most -7 dB              at most 1 dB
+======== ========================== ==================================
+
+Both stages extracted together
+------------------------------
+
+``signoff sim -j 1 signoff/gersa.toml sparams --corner tt`` simulates both
+stages from their layouts and the bias, mirror and decoupling blocks as
+signoff/gersa.toml gives them (bias and mirror from their layouts,
+gersa_decap from its schematic). It was run on this layout and on a
+worktree of 64a61e5, the previous stage layouts, with the same build of
+every other block.
+
+=========================== ========== ========== ===============
+Figure at tt                64a61e5    923c397    All schematics
+=========================== ========== ========== ===============
+S21 at 2.44 GHz             18.14 dB   17.67 dB   18.07 dB
+Worst S11 in band           -16.11 dB  -14.74 dB  -20.97 dB
+Least K                     3.304      3.472      3.733
+Worst S12 in band           -36.66 dB  -36.66 dB  -36.84 dB
+Worst S22 in band           -19.11 dB  -19.33 dB  -15.27 dB
+S21 one sigma, ten samples  0.896 dB   0.893 dB
+=========================== ========== ========== ===============
+
+The last column is ``signoff sim -j 1 signoff/gersa.toml sparams --corner
+tt --schematic --samples 0`` at a2ed8af. The new layout reads S21 about
+0.5 dB lower than the previous one, because the gate buses add
+capacitance: the extraction gives gate1 45 fF against 30 fF and gate2
+118 fF against 67 fF (86 fF of it to vss and 29 fF to the cascode node).
+Putting M1's gate bus on metal4 or replacing the metal2 plates over the
+gate bars by one finger a strip each took less than 9 fF off gate2, so
+most of it is the poly and metal1 of the bars themselves. The loss is
+about what the lower gate resistance should return, since the plan review
+estimates the old gate networks at about 0.4 dB of S21; a capacitance-only
+extraction can show neither.
 
 Resistor models
 ---------------
