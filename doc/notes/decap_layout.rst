@@ -134,8 +134,9 @@ xhrpoly in either direction, although the generator's own least l is
 0.5 um. KLayout's deck passes the same layout. Drawing the body at 0.35 um
 (l_delta -0.075) clears DRC, but Magic then extracts L = 0.51 um, which
 LVS refuses against 0.5 um (the match allows 1 %). A clean block needs the
-branch resistors at L = 0.51 um or more in the schematic, which raises
-each branch by 2 % (0.2 ohm for Rlna, 0.07 ohm for Rdrv).
+branch resistors at L = 0.51 um or more in the schematic. By the model
+above that raises each unit from 100.2 to 100.7 ohm (0.6 %, 0.06 ohm for
+Rlna and 0.02 ohm for Rdrv), because only the body term grows.
 
 Failures met while drawing
 --------------------------
