@@ -52,8 +52,9 @@ set xvdd [lindex $columns 2]
 
 # Rdrv's row starts 1.6 um (met5.2) past Cvdd's strap to the vdd bus,
 # which is 3 um wide and runs down at Cvdd's top-plate link; the generator
-# draws that link from 0.99 to 0.47 um left of the column's centre
-set stub 0.73
+# draws that link at the centre of the top plate's contact
+lassign [dict get $::shape(gersa_decap_column) plate] px1 py1 px2 py2
+set stub [expr {-($px1 + $px2) / 2}]
 set feed1 [expr {$xvdd - $stub - 1.5}]
 set feed2 [expr {$xvdd - $stub + 1.5}]
 set xdrv [expr {$feed2 + 1.6 + $half(rdrv)}]
