@@ -23,67 +23,20 @@ load gersa_drv
 select top cell
 
 # Half extents of each part, from its cell
-foreach part {fet rgate rload cout cbypass cload} {
+foreach part {rload cout cload} {
     lassign [dict get $::shape(gersa_drv_$part) extent] x1 y1 x2 y2
     set half($part) $x2
     set tall($part) $y2
 }
 
-# Ground rail along the bottom edge, 4 um on metal1 and metal2 (see the
-# current table in the design note); parts keep 1 um from the cell edges
-# and 1 um from each other, and stand 0.6 um above the rail, clear of its
-# metal1
-set rail 4.0
-set edge 1.0
-set space 1.0
-set above [expr {$rail + 0.6}]
-
-# Via cut areas inside the heads' contacts: 4.5 by 1.5 um in a 5.73 um
-# head (5.57 by 1.99 um), 0.6 by 1.5 um in a 1.41 um head (1.25 by
-# 1.99 um); a strap onto a head's pads is 1.6 um high (pad 1.5 + 2 x 0.05)
-set wide {4.5 1.5}
-set narrow {0.6 1.5}
-set pad 0.8
-
 # Rg 2.6 um in from the left edge, past the bypass MIMs' ground strap
-# (2 um wide, 0.6 um clear), then the gate2 spine on metal3, 2 um wide,
-# 0.6 um right of Rg's ring, from the bottom edge to Rg's lower head; M1's
-# gate bus overlaps its right 0.5 um
-set xgate [expr {$edge + 2.6 + $half(rgate)}]
-set ygate [expr {$above + $tall(rgate)}]
-place gersa_drv_rgate $xgate $ygate
-set spine1 [expr {$xgate + $half(rgate) + 0.6}]
-set spine2 [expr {$spine1 + 2.0}]
-set pair [cascode gersa_drv_fet [expr {$spine2 - 0.45}] $rail]
+# (2 um wide, 0.6 um clear), with the cascode right of it (Rg's head vias
+# 0.6 by 1.5 um inside its 1.25 by 1.99 um contacts), and Cbyp1, Cbyp2
+# above them
+set pair [cascode gersa_drv_fet gersa_drv_rgate gersa_drv_cbypass {0.6 1.5} \
+    [expr {$::edge + 2.6}] 0]
 lassign [dict get $pair outline] ox1 oy1 ox2 oy2
-lassign [terminal gersa_drv_rgate $xgate $ygate bottom] hx hy
-area metal3 $spine1 0 $spine2 [expr {$hy + $pad}]
-via 1 3 $hx $hy {*}$narrow
-area metal3 [expr {$hx - 0.4}] [expr {$hy - $pad}] $spine2 [expr {$hy + $pad}]
-
-# Rg's other head (vb_cs2) on metal2
-lassign [terminal gersa_drv_rgate $xgate $ygate top] tx ty
-via 1 2 $tx $ty {*}$narrow
-
-# Cbyp1, Cbyp2 above Rg, 2 um clear of the pair: a metal4 strap 1 um wide
-# from the left end of M2's gate bus (vb_cas2), 0.5 um clear of the
-# drain's metal4, enters the top plate at least 2.5 um inside its right
-# edge, clear of the bottom plate's own metal4 strip
-lassign [dict get $pair cascode] cx1 cy1 cx2 cy2
-set strap [expr {$cx1 + 0.55}]
-via 3 4 $strap [expr {($cy1 + $cy2) / 2}] 0.6 0.6
-lassign [dict get $::shape(gersa_drv_cbypass) plate] bpx1 bpy1 bpx2 bpy2
-set xbypass [expr {max($edge + $half(cbypass), $strap + 3.0 - $bpx2)}]
-set ybypass [expr {max($ty, $oy2) + 2.0 + $tall(cbypass)}]
-place gersa_drv_cbypass $xbypass $ybypass
-lassign [terminal gersa_drv_cbypass $xbypass $ybypass plate] bx1 by1 bx2 by2
-area metal4 [expr {$strap - 0.5}] $cy1 [expr {$strap + 0.5}] [expr {$by1 + 1.0}]
-
-# Cbyp1, Cbyp2 bottom plate down the left edge to the rail on metal3 2 um
-# wide, with a via2 array 1.5 um high in the rail
-lassign [terminal gersa_drv_cbypass $xbypass $ybypass bottomplate] bb1 bb2 bb3 bb4
-area metal3 $bb1 1.0 [expr {$bb1 + 2.0}] [expr {$bb2 + 0.5}]
-via 2 3 [expr {$bb1 + 1.0}] 2.0 1.4 1.5
+lassign [dict get $pair spine] spine1 sy1 spine2 sy2
 
 # Drain: metal4 3 um wide from the drain bar right to a trunk 1 um past
 # the pair, which runs from drain2 at the bottom edge up into Cout
@@ -95,17 +48,17 @@ area metal4 $dx1 $dy1 $down2 [expr {$dy1 + 3.0}]
 # Rload1, Rload2 right of the trunk, lower heads (drain2) on a metal4 stub
 # from the trunk, upper heads (load) on metal4 to the top plates of Cload1
 # to Cload3; both stubs run 0.1 um past Rload2's pads
-set xr1 [expr {$down2 + $space + $half(rload)}]
-set xr2 [expr {$xr1 + 2 * $half(rload) + $space}]
-set yr [expr {$above + $tall(rload)}]
+set xr1 [expr {$down2 + $::space + $half(rload)}]
+set xr2 [expr {$xr1 + 2 * $half(rload) + $::space}]
+set yr [expr {$::above + $tall(rload)}]
 foreach xr [list $xr1 $xr2] {
     place gersa_drv_rload $xr $yr
     lassign [terminal gersa_drv_rload $xr $yr bottom] sx sy
-    via 1 4 $sx $sy {*}$wide
+    via 1 4 $sx $sy {*}$::wide
     lassign [terminal gersa_drv_rload $xr $yr top] ux uy
-    via 1 4 $ux $uy {*}$wide
+    via 1 4 $ux $uy {*}$::wide
 }
-area metal4 $down2 [expr {$sy - $pad}] [expr {$xr2 + 2.4}] [expr {$sy + $pad}]
+area metal4 $down2 [expr {$sy - $::pad}] [expr {$xr2 + 2.4}] [expr {$sy + $::pad}]
 
 # Cout 1.5 um above the load resistors and the pair (capm.11), its top
 # plate's left edge 0.5 um left of the trunk, which runs 2 um into it
@@ -127,10 +80,10 @@ area metal3 $out1 0 $out2 [expr {$ob2 + 0.5}]
 # and 1 um higher than the other parts, fed through a stub 2 um into the
 # lowest top plate
 set xload [expr {max($ob3, $xr2 + $half(rload)) + 1.5 + $half(cload)}]
-set yload [expr {$above + 1.0 + $tall(cload)}]
+set yload [expr {$::above + 1.0 + $tall(cload)}]
 place gersa_drv_cload $xload $yload
 lassign [terminal gersa_drv_cload $xload $yload plate] lx1 ly1 lx2 ly2
-area metal4 [expr {$xr1 - 2.3}] [expr {$uy - $pad}] [expr {$lx1 + 2.0}] [expr {$uy + $pad}]
+area metal4 [expr {$xr1 - 2.3}] [expr {$uy - $::pad}] [expr {$lx1 + 2.0}] [expr {$uy + $::pad}]
 
 # Cload bottom plate down to the rail on metal3, 4 um in from either edge
 # of the plate, with a via2 array 1.5 um high in the rail
@@ -139,16 +92,18 @@ area metal3 [expr {$lb1 + 4.0}] 1.0 [expr {$lb3 - 4.0}] [expr {$lb2 + 0.5}]
 via 2 3 $xload 2.0 [expr {$lb3 - $lb1 - 10.0}] 1.5
 
 # Cell outline
-set width [expr {$xload + $half(cload) + $edge}]
-set height [expr {max($yload + $tall(cload), $ybypass + $tall(cbypass)) + $edge}]
+set width [expr {$xload + $half(cload) + $::edge}]
+set height [expr {max($yload + $tall(cload), [dict get $pair top]) + $::edge}]
 
 # Ground rail with a via1 array 0.6 um inside its edges
-area metal1 0 0 $width $rail
-area metal2 0 0 $width $rail
-via 1 2 [expr {$width / 2}] [expr {$rail / 2}] [expr {$width - 1.2}] [expr {$rail - 1.2}]
+area metal1 0 0 $width $::rail
+area metal2 0 0 $width $::rail
+via 1 2 [expr {$width / 2}] [expr {$::rail / 2}] [expr {$width - 1.2}] [expr {$::rail - 1.2}]
 
 # vb_cs2 (metal2) and vb_cas2 (metal4, 1 um inside Cbyp1's plate) up to
 # the top edge, each 1 um wide
+lassign [dict get $pair bias] tx ty
+lassign [dict get $pair cascode] bx1 by2
 area metal2 [expr {$tx - 0.5}] $ty [expr {$tx + 0.5}] $height
 area metal4 [expr {$bx1 + 1.0}] $by2 [expr {$bx1 + 2.0}] $height
 

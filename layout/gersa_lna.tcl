@@ -24,62 +24,34 @@ load gersa_lna
 select top cell
 
 # Half extents of each part, from its cell
-foreach part {fet rgate rterm rload cshunt cbypass cload} {
+foreach part {rterm rload cshunt cload} {
     lassign [dict get $::shape(gersa_lna_$part) extent] x1 y1 x2 y2
     set half($part) $x2
     set tall($part) $y2
 }
 
-# Ground rail along the bottom edge, 4 um on metal1 and metal2 (see the
-# current table in the design note); parts keep 1 um from the cell edges
-# and 1 um from each other, and stand 0.6 um above the rail, clear of its
-# metal1
-set rail 4.0
-set edge 1.0
-set space 1.0
-set above [expr {$rail + 0.6}]
-
-# Via cut areas inside the heads' contacts: 4.5 by 1.5 um in a 5.73 um
-# head (5.57 by 1.99 um), 0.26 by 1.5 um in a 0.69 um head (0.53 by
-# 1.99 um); a strap onto a head's pads is 1.6 um high (pad 1.5 + 2 x 0.05)
-set wide {4.5 1.5}
-set narrow {0.26 1.5}
-set pad 0.8
-
-# Bottom row, left to right: R2 and C3 on in_match, R1 on gate1, the cascode
-set xterm [expr {$edge + $half(rterm)}]
-set yterm [expr {$above + $tall(rterm)}]
+# Bottom row, left to right: R2 and C3 on in_match, then R1 on gate1 with
+# the cascode (R1's head vias 0.26 by 1.5 um inside its 0.53 by 1.99 um
+# contacts), with C1 and C2 above them
+set xterm [expr {$::edge + $half(rterm)}]
+set yterm [expr {$::above + $tall(rterm)}]
 place gersa_lna_rterm $xterm $yterm
-set xshunt [expr {$xterm + $half(rterm) + $space + $half(cshunt)}]
-set yshunt [expr {$above + $tall(cshunt)}]
+set xshunt [expr {$xterm + $half(rterm) + $::space + $half(cshunt)}]
+set yshunt [expr {$::above + $tall(cshunt)}]
 place gersa_lna_cshunt $xshunt $yshunt
-set xgate [expr {$xshunt + $half(cshunt) + $space + $half(rgate)}]
-set ygate [expr {$above + $tall(rgate)}]
-place gersa_lna_rgate $xgate $ygate
-
-# gate1 spine on metal3, 2 um wide, 0.6 um right of R1's ring, from the
-# bottom edge to R1's lower head; M1's gate bus overlaps its right 0.5 um
-set spine1 [expr {$xgate + $half(rgate) + 0.6}]
-set spine2 [expr {$spine1 + 2.0}]
-set pair [cascode gersa_lna_fet [expr {$spine2 - 0.45}] $rail]
+lassign [terminal gersa_lna_cshunt $xshunt $yshunt plate] px1 py1 px2 py2
+set pair [cascode gersa_lna_fet gersa_lna_rgate gersa_lna_cbypass {0.26 1.5} \
+    [expr {$xshunt + $half(cshunt) + $::space}] $py2]
 lassign [dict get $pair outline] ox1 oy1 ox2 oy2
-lassign [terminal gersa_lna_rgate $xgate $ygate bottom] hx hy
-area metal3 $spine1 0 $spine2 [expr {$hy + $pad}]
-via 1 3 $hx $hy {*}$narrow
-area metal3 [expr {$hx - 0.2}] [expr {$hy - $pad}] $spine2 [expr {$hy + $pad}]
-
-# R1's other head (vb_cs1) on metal2
-lassign [terminal gersa_lna_rgate $xgate $ygate top] tx ty
-via 1 2 $tx $ty {*}$narrow
+lassign [dict get $pair spine] spine1 sy1 spine2 sy2
 
 # R2 between the rail and in_match: its lower head down to the rail on
 # metal1 5 um wide, its upper head up to metal4 and across to C3's plate
 lassign [terminal gersa_lna_rterm $xterm $yterm bottom] bx by
-area metal1 [expr {$bx - 2.5}] [expr {$rail - 0.5}] [expr {$bx + 2.5}] $by
+area metal1 [expr {$bx - 2.5}] [expr {$::rail - 0.5}] [expr {$bx + 2.5}] $by
 lassign [terminal gersa_lna_rterm $xterm $yterm top] rx ry
-via 1 4 $rx $ry {*}$wide
-lassign [terminal gersa_lna_cshunt $xshunt $yshunt plate] px1 py1 px2 py2
-area metal4 [expr {$rx - 2.3}] [expr {$ry - $pad}] [expr {$px1 + 2.0}] [expr {$ry + $pad}]
+via 1 4 $rx $ry {*}$::wide
+area metal4 [expr {$rx - 2.3}] [expr {$ry - $::pad}] [expr {$px1 + 2.0}] [expr {$ry + $::pad}]
 
 # in_match from C3's plate down to the bottom edge, 3 um wide and 0.5 um
 # inside the plate's left edge
@@ -94,25 +66,6 @@ set ground2 [expr {$px2 - 1.0}]
 area metal3 $ground1 1.0 $ground2 [expr {$qy1 + 0.5}]
 via 2 3 [expr {($ground1 + $ground2) / 2}] 2.0 [expr {$ground2 - $ground1 - 1.0}] 1.5
 
-# C1, C2 above the bottom row, 2 um clear of it: a metal4 strap 1 um wide
-# from the left end of M2's gate bus (vb_cas1), 0.5 um clear of the
-# drain's metal4, enters the top plate at least 2.5 um inside its right
-# edge, clear of the bottom plate's own metal4 strip
-lassign [dict get $pair cascode] cx1 cy1 cx2 cy2
-set strap [expr {$cx1 + 0.55}]
-via 3 4 $strap [expr {($cy1 + $cy2) / 2}] 0.6 0.6
-lassign [dict get $::shape(gersa_lna_cbypass) plate] bpx1 bpy1 bpx2 bpy2
-set xbypass [expr {max($edge + $half(cbypass), $strap + 3.0 - $bpx2)}]
-set ybypass [expr {max($py2, $ty, $oy2) + 2.0 + $tall(cbypass)}]
-place gersa_lna_cbypass $xbypass $ybypass
-lassign [terminal gersa_lna_cbypass $xbypass $ybypass plate] bx1 by1 bx2 by2
-area metal4 [expr {$strap - 0.5}] $cy1 [expr {$strap + 0.5}] [expr {$by1 + 1.0}]
-
-# C1, C2 bottom plate down the left edge to the rail on metal3 2 um wide
-lassign [terminal gersa_lna_cbypass $xbypass $ybypass bottomplate] bb1 bb2 bb3 bb4
-area metal3 $bb1 1.0 [expr {$bb1 + 2.0}] [expr {$bb2 + 0.5}]
-via 2 3 [expr {$bb1 + 1.0}] 2.0 1.4 1.5
-
 # Drain: metal4 3 um wide from the drain bar right to a strap 1 um past
 # the pair, and down that strap to drain1 at the bottom edge
 lassign [dict get $pair drain] dx1 dy1 dx2 dy2
@@ -125,7 +78,7 @@ area metal4 $down1 0 $down2 [expr {$dy1 + 3.0}]
 # the other parts, tapped by a stub 2 um into the lowest top plate, so the
 # drain current stays off the plates' links
 set xload [expr {$down2 + 1.5 + $half(cload)}]
-set yload [expr {$above + 1.0 + $tall(cload)}]
+set yload [expr {$::above + 1.0 + $tall(cload)}]
 place gersa_lna_cload $xload $yload
 lassign [terminal gersa_lna_cload $xload $yload plate] lx1 ly1 lx2 ly2
 area metal4 $down2 $dy1 [expr {$lx1 + 2.0}] [expr {$dy1 + 3.0}]
@@ -133,32 +86,33 @@ area metal4 $down2 $dy1 [expr {$lx1 + 2.0}] [expr {$dy1 + 3.0}]
 # R3, R4 right of C4 to C6, lower heads down to the rail, upper heads
 # (load_mid) to the bottom plate on metal3, which runs 1 um into the plate
 # and 0.1 um past R4's pads
-set xr3 [expr {$xload + $half(cload) + $space + $half(rload)}]
-set xr4 [expr {$xr3 + 2 * $half(rload) + $space}]
-set yr [expr {$above + $tall(rload)}]
+set xr3 [expr {$xload + $half(cload) + $::space + $half(rload)}]
+set xr4 [expr {$xr3 + 2 * $half(rload) + $::space}]
+set yr [expr {$::above + $tall(rload)}]
 lassign [terminal gersa_lna_cload $xload $yload bottomplate] lb1 lb2 lb3 lb4
 foreach xr [list $xr3 $xr4] {
     place gersa_lna_rload $xr $yr
     lassign [terminal gersa_lna_rload $xr $yr bottom] sx sy
-    area metal1 [expr {$sx - 2.5}] [expr {$rail - 0.5}] [expr {$sx + 2.5}] $sy
+    area metal1 [expr {$sx - 2.5}] [expr {$::rail - 0.5}] [expr {$sx + 2.5}] $sy
     lassign [terminal gersa_lna_rload $xr $yr top] ux uy
-    via 1 3 $ux $uy {*}$wide
+    via 1 3 $ux $uy {*}$::wide
 }
-area metal3 [expr {$lb3 - 1.0}] [expr {$uy - $pad}] [expr {$xr4 + 2.4}] [expr {$uy + $pad}]
+area metal3 [expr {$lb3 - 1.0}] [expr {$uy - $::pad}] [expr {$xr4 + 2.4}] [expr {$uy + $::pad}]
 
 # Cell outline
-set width [expr {$xr4 + $half(rload) + $edge}]
-set height [expr {max($yload + $tall(cload), $ybypass + $tall(cbypass)) + $edge}]
+set width [expr {$xr4 + $half(rload) + $::edge}]
+set height [expr {max($yload + $tall(cload), [dict get $pair top]) + $::edge}]
 
 # Ground rail with a via1 array 0.6 um inside its edges
-area metal1 0 0 $width $rail
-area metal2 0 0 $width $rail
-via 1 2 [expr {$width / 2}] [expr {$rail / 2}] [expr {$width - 1.2}] [expr {$rail - 1.2}]
+area metal1 0 0 $width $::rail
+area metal2 0 0 $width $::rail
+via 1 2 [expr {$width / 2}] [expr {$::rail / 2}] [expr {$width - 1.2}] [expr {$::rail - 1.2}]
 
 # vb_cs1 (metal2) and vb_cas1 (metal4, 1 um inside C1's plate) up to the
 # top edge, each 1 um wide
+lassign [dict get $pair bias] tx ty
+lassign [dict get $pair cascode] bx1 by2
 area metal2 [expr {$tx - 0.5}] $ty [expr {$tx + 0.5}] $height
-lassign [terminal gersa_lna_cbypass $xbypass $ybypass plate] bx1 by1 bx2 by2
 area metal4 [expr {$bx1 + 1.0}] $by2 [expr {$bx1 + 2.0}] $height
 
 # Ports 0.4 um deep: signal and ground on the bottom edge (the decoupling

@@ -5,11 +5,50 @@
 # ring sits 1.1 um out (0.345 by default) to leave room for the gate bus.
 set ::stage_fet {w 4 l 0.15 guard 1 viagb 100 min_allc 0 set_y_to_guard 1.1}
 
-# Draw M1 on the ground rail whose top edge is at y and M2 above it, with
-# the left edge of their gate straps at left. Returns the boxes that the
-# stage wires to: gate (M1's gate bus, metal3), cascode (M2's gate bus,
-# metal3), drain (metal4 over M2) and the outline of the pair.
-proc cascode {fet left y} {
+# Stage floorplan: a ground rail along the bottom edge, 4 um on metal1 and
+# metal2 (see the current table in the design note); parts keep 1 um from
+# the cell edges and 1 um from each other, and stand 0.6 um above the rail,
+# clear of its metal1
+set ::rail 4.0
+set ::edge 1.0
+set ::space 1.0
+set ::above [expr {$::rail + 0.6}]
+
+# Heads of 5.73 um resistors take vias of 4.5 by 1.5 um inside their
+# contacts (5.57 by 1.99 um); a strap onto a head's pads is 1.6 um high
+# (pad 1.5 + 2 x 0.05)
+set ::wide {4.5 1.5}
+set ::pad 0.8
+
+# Draw the gate resistor with its left edge at left, the gate spine, M1 on
+# the ground rail and M2 above it, and the cascode-gate bypass array above
+# them all, at least 2 um clear of floor. The resistor's lower head is the
+# RF gate, its upper head the bias; the cut of its head vias is narrow
+# (width and length, inside its head's contact). Returns the boxes that the
+# stage wires to: spine (the RF gate, metal3 down to the bottom edge),
+# drain (metal4 over M2), outline (the pair), bias ({x y} of the upper
+# head's metal2), cascode ({x y} of the bypass plate's upper left corner)
+# and top (the bypass array's upper edge).
+proc cascode {fet gate bypass narrow left floor} {
+    set y $::rail
+    lassign [dict get $::shape($gate) extent] gx1 gy1 gx2 gy2
+    set xgate [expr {$left + $gx2}]
+    set ygate [expr {$::above + $gy2}]
+    place $gate $xgate $ygate
+
+    # Spine on metal3, 2 um wide, 0.6 um right of the resistor's ring, from
+    # the bottom edge to its lower head; M1's gate bus overlaps the spine's
+    # right 0.5 um, and the head's metal3 runs 0.07 um past its via pad
+    set spine1 [expr {$xgate + $gx2 + 0.6}]
+    set spine2 [expr {$spine1 + 2.0}]
+    lassign [terminal $gate $xgate $ygate bottom] hx hy
+    area metal3 $spine1 0 $spine2 [expr {$hy + $::pad}]
+    via 1 3 $hx $hy {*}$narrow
+    area metal3 [expr {$hx - [lindex $narrow 0] / 2 - 0.07}] [expr {$hy - $::pad}] $spine2 [expr {$hy + $::pad}]
+    lassign [terminal $gate $xgate $ygate top] tx ty
+    via 1 2 $tx $ty {*}$narrow
+    set left [expr {$spine2 - 0.45}]
+
     set strips [dict get $::shape($fet) strips]
     set heads [dict get $::shape($fet) top]
     lassign [dict get $::shape($fet) ring] ring_x1 ring_y1 ring_x2 ring_y2
@@ -111,5 +150,28 @@ proc cascode {fet left y} {
     set drain [list [expr {$plate1 - 0.05}] [expr {$y2 + 0.2}] [expr {$plate2 + 0.05}] [expr {$bar + 0.05}]]
 
     set outline [list [expr {min($left1, $x + $ring_x1)}] $y [expr {max($right2, $x + $ring_x2)}] [expr {$y2 + $ring_y2}]]
-    return [dict create gate [lindex $buses 0] cascode [lindex $buses 1] drain $drain outline $outline m1 $y1 m2 $y2]
+
+    # Bypass array 2 um above the pair, the resistor and floor: a metal4
+    # strap 1 um wide from the left end of M2's gate bus, 0.5 um clear of the
+    # drain's metal4, enters the top plate at least 2.5 um inside its right
+    # edge, clear of the bottom plate's own metal4 strip
+    lassign [lindex $buses 1] cx1 cy1 cx2 cy2
+    set strap [expr {$cx1 + 0.55}]
+    via 3 4 $strap [expr {($cy1 + $cy2) / 2}] 0.6 0.6
+    lassign [dict get $::shape($bypass) extent] bx1 by1 bx2 by2
+    lassign [dict get $::shape($bypass) plate] px1 py1 px2 py2
+    set xbypass [expr {max($::edge + $bx2, $strap + 3.0 - $px2)}]
+    set ybypass [expr {max($floor, $ty, [lindex $outline 3]) + 2.0 + $by2}]
+    place $bypass $xbypass $ybypass
+    lassign [terminal $bypass $xbypass $ybypass plate] px1 py1 px2 py2
+    area metal4 [expr {$strap - 0.5}] $cy1 [expr {$strap + 0.5}] [expr {$py1 + 1.0}]
+
+    # Its bottom plate down the left edge to the rail on metal3 2 um wide,
+    # with a via2 array 1.5 um high in the rail
+    lassign [terminal $bypass $xbypass $ybypass bottomplate] qx1 qy1 qx2 qy2
+    area metal3 $qx1 1.0 [expr {$qx1 + 2.0}] [expr {$qy1 + 0.5}]
+    via 2 3 [expr {$qx1 + 1.0}] 2.0 1.4 1.5
+
+    return [dict create spine [list $spine1 0 $spine2 $hy] drain $drain outline $outline \
+        bias [list $tx $ty] cascode [list $px1 $py2] top [expr {$ybypass + $by2}]]
 }

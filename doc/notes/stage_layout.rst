@@ -4,7 +4,8 @@ Layout of the two RF stages
 Each stage is drawn by one Magic script, layout/gersa_lna.tcl and
 layout/gersa_drv.tcl. Both place the PDK's device generators through the
 procedures of layout/draw.tcl (device, terminal, place, area, pin, via and
-finish) and draw their cascode pair with the one procedure that
+finish) and draw their cascode pair, with its gate resistor, its gate
+spine and its cascode-gate bypass MIMs, with the one procedure that
 layout/stage.tcl holds. Every position is computed from the placed cells'
 terminals and extents, so a change of finger count or of a passive's size
 moves the rest of the stage with it. You build both with ``make
