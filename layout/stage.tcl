@@ -31,6 +31,8 @@ set ::pad 0.8
 # and top (the bypass array's upper edge).
 proc cascode {fet gate bypass narrow left floor} {
     set y $::rail
+
+    # Gate resistor on the rail
     lassign [dict get $::shape($gate) extent] gx1 gy1 gx2 gy2
     set xgate [expr {$left + $gx2}]
     set ygate [expr {$::above + $gy2}]
@@ -49,6 +51,7 @@ proc cascode {fet gate bypass narrow left floor} {
     via 1 2 $tx $ty {*}$narrow
     set left [expr {$spine2 - 0.45}]
 
+    # Pair geometry from the device cell
     set strips [dict get $::shape($fet) strips]
     set heads [dict get $::shape($fet) top]
     lassign [dict get $::shape($fet) ring] ring_x1 ring_y1 ring_x2 ring_y2
