@@ -190,7 +190,7 @@ plate.
 Results
 -------
 
-``signoff run signoff/CELL.toml --only drc,lvs,pex -j 1`` at a2ed8af:
+``signoff run signoff/CELL.toml --only drc,lvs,pex -j 1`` at acbda1a:
 
 =============================== ================== ==================
 Figure                          gersa_lna          gersa_drv
@@ -199,14 +199,15 @@ Size                            108.2 by 101.4 um  129.7 by 101.4 um
 Area                            10974 um2          13149 um2
 DRC (KLayout and Magic)         0 errors           0 errors
 LVS                             match              match
-Extracted wiring capacitance    614 fF             890 fF
+Extracted wiring capacitance    613 fF             889 fF
 =============================== ================== ==================
 
 ``signoff run -j 1 signoff/gersa_lna.toml`` at 923c397 and ``signoff run
--j 1 signoff/gersa_drv.toml`` at 923c397 each ended in SIGNOFF PASS, with
+-j 1 signoff/gersa_drv.toml`` at acbda1a each ended in SIGNOFF PASS, with
 the stage extracted (capacitance only) and every other block from its
-schematic. The planted missing-via fault was caught by LVS of gersa_drv.
-The driver's run ran its five compression corners in 19 min.
+schematic. gersa_lna's layout is the same at both commits. The planted
+missing-via fault was caught by LVS of gersa_drv. The driver's run took
+17 min for its five compression corners.
 
 ======== ========================== ==================================
 Corner   S11 (gersa_lna extracted)  Compression (gersa_drv extracted)
@@ -230,7 +231,7 @@ worktree of 64a61e5, the previous stage layouts, with the same build of
 every other block.
 
 =========================== ========== ========== ===============
-Figure at tt                64a61e5    923c397    All schematics
+Figure at tt                64a61e5    acbda1a    All schematics
 =========================== ========== ========== ===============
 S21 at 2.44 GHz             18.14 dB   17.67 dB   18.07 dB
 Worst S11 in band           -16.11 dB  -14.74 dB  -20.97 dB
