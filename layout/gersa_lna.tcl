@@ -12,7 +12,7 @@ source [file join $here draw.tcl]
 source [file join $here stage.tcl]
 
 # Kit devices
-device gersa_lna_fet sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 40 guard 1 viagb 100}
+device gersa_lna_fet sky130_fd_pr__nfet_01v8 [dict merge $::stage_fet {nf 40}]
 device gersa_lna_rgate sky130_fd_pr__res_high_po_0p69 {w 0.69 l 3.13}
 device gersa_lna_rterm sky130_fd_pr__res_high_po_5p73 {w 5.73 l 3}
 device gersa_lna_rload sky130_fd_pr__res_high_po_5p73 {w 5.73 l 3.1}
@@ -23,75 +23,107 @@ device gersa_lna_cload sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 ny 3}
 load gersa_lna
 select top cell
 
-# Cascode: M1 below, M2 above on a shared guard ring edge
-set nf 40
-set cx 40.0
-set cy 12.5
-set width 101.5
-cascode gersa_lna_fet
+# Half extents of each part, from its cell
+foreach part {rterm rload cshunt cload} {
+    lassign [dict get $::shape(gersa_lna_$part) extent] x1 y1 x2 y2
+    set half($part) $x2
+    set tall($part) $y2
+}
 
-# Input termination R2 and shunt C3 on in_match
-place gersa_lna_rterm 4.5 8.5
-area metal1 2.0 1.0 7.0 5.3
-area metal1 0 10.2 7.3 11.8
-stack 1 4 2.5 10.3 6.5 11.7
-place gersa_lna_cshunt 17.5 9.6
-area metal4 2.5 10.3 11.0 11.7
-area metal3 10.0 0.3 25.0 2.7
-via 2 10.3 0.6 24.7 2.0
+# Bottom row, left to right: R2 and C3 on in_match, then R1 on gate1 with
+# the cascode (R1's head vias 0.26 by 1.5 um inside its 0.53 by 1.99 um
+# contacts), with C1 and C2 above them
+set xterm [expr {$::edge + $half(rterm)}]
+set yterm [expr {$::above + $tall(rterm)}]
+place gersa_lna_rterm $xterm $yterm
+set xshunt [expr {$xterm + $half(rterm) + $::space + $half(cshunt)}]
+set yshunt [expr {$::above + $tall(cshunt)}]
+place gersa_lna_cshunt $xshunt $yshunt
+lassign [terminal gersa_lna_cshunt $xshunt $yshunt plate] px1 py1 px2 py2
+set pair [cascode gersa_lna_fet gersa_lna_rgate gersa_lna_cbypass {0.26 1.5} \
+    [expr {$xshunt + $half(cshunt) + $::space}] $py2]
+lassign [dict get $pair outline] ox1 oy1 ox2 oy2
+lassign [dict get $pair spine] spine1 sy1 spine2 sy2
 
-# Gate resistor R1 from gate1 to vb_cs1
-place gersa_lna_rgate 27.2 [expr {$cy + 2.5}]
-area metal1 25.8 [expr {$cy - 0.9}] [expr {$left + 0.1}] [expr {$cy + 0.8}]
-via 1 25.85 [expr {$cy - 0.7}] 26.35 [expr {$cy + 0.6}]
-area metal2 25.8 [expr {$cy - 0.75}] 26.4 20.5
-area metal2 0 19.5 26.4 20.5
-area metal1 26.905 [expr {$cy + 6.0}] 27.495 23.0
-area metal1 0 22.0 27.495 23.0
+# R2 between the rail and in_match: its lower head down to the rail on
+# metal1 5 um wide, its upper head up to metal4 and across to C3's plate
+lassign [terminal gersa_lna_rterm $xterm $yterm bottom] bx by
+area metal1 [expr {$bx - 2.5}] [expr {$::rail - 0.5}] [expr {$bx + 2.5}] $by
+lassign [terminal gersa_lna_rterm $xterm $yterm top] rx ry
+via 1 4 $rx $ry {*}$::wide
+area metal4 [expr {$rx - 2.3}] [expr {$ry - $::pad}] [expr {$px1 + 2.0}] [expr {$ry + $::pad}]
 
-# Cascode gate to the bypass MIMs C1, C2
-area metal1 28.4 [expr {$cy2 - 0.27}] [expr {$left + 0.1}] [expr {$cy2 + 1.48}]
-stack 1 3 28.45 [expr {$cy2 - 0.22}] 29.45 [expr {$cy2 + 1.43}]
-area metal3 19.0 [expr {$cy2 - 0.27}] 29.5 [expr {$cy2 + 1.48}]
-via 3 19.2 [expr {$cy2 - 0.17}] 21.0 [expr {$cy2 + 1.38}]
-area metal4 19.15 [expr {$cy2 - 0.22}] 21.05 27.0
-place gersa_lna_cbypass 14.0 52.2
-area metal3 10.0 16.4 17.5 26.4
-area metal4 0 38.0 1.5 41.0
+# in_match from C3's plate down to the bottom edge, 3 um wide and 0.5 um
+# inside the plate's left edge
+area metal4 [expr {$px1 + 0.5}] 0 [expr {$px1 + 3.5}] [expr {$py1 + 1.0}]
 
-# Drain up to metal4 and across to the load MIMs C4 to C6
-via 2 31.0 [expr {$cy2 + 0.35}] 49.0 [expr {$cy2 + 1.65}]
-via 3 31.0 [expr {$cy2 + 0.35}] 49.0 [expr {$cy2 + 1.65}]
-area metal4 31.0 [expr {$cy2 + 0.3}] 53.5 [expr {$cy2 + 1.7}]
-place gersa_lna_cload 68.53 49.8
-area metal4 58.0 95.5 78.0 97.8
+# C3's bottom plate down to the rail on metal3, right of in_match (5 um
+# into the plate, 1 um short of its right edge), with a via2 array 1.5 um
+# high in the rail
+lassign [terminal gersa_lna_cshunt $xshunt $yshunt bottomplate] qx1 qy1 qx2 qy2
+set ground1 [expr {$px1 + 5.0}]
+set ground2 [expr {$px2 - 1.0}]
+area metal3 $ground1 1.0 $ground2 [expr {$qy1 + 0.5}]
+via 2 3 [expr {($ground1 + $ground2) / 2}] 2.0 [expr {$ground2 - $ground1 - 1.0}] 1.5
 
-# Load shunt R3, R4 from load_mid to vss
-place gersa_lna_rload 89.5 8.5
-place gersa_lna_rload 97.5 8.5
-area metal4 83.94 10.3 99.55 11.8
-stack 1 4 87.5 10.35 91.5 11.75
-stack 1 4 95.5 10.35 99.5 11.75
-area metal1 87.0 1.0 92.0 5.3
-area metal1 95.0 1.0 100.0 5.3
+# Drain: metal4 3 um wide from the drain bar right to a strap 1 um past
+# the pair, and down that strap to drain1 at the bottom edge
+lassign [dict get $pair drain] dx1 dy1 dx2 dy2
+set down1 [expr {$ox2 + 1.0}]
+set down2 [expr {$down1 + 3.0}]
+area metal4 $dx1 $dy1 $down2 [expr {$dy1 + 3.0}]
+area metal4 $down1 0 $down2 [expr {$dy1 + 3.0}]
 
-# Ports on the cell edge
-pin in_match metal1 0 10.2 0.4 11.8
-pin gate1 metal2 0 19.5 0.4 20.5
-pin drain1 metal4 58.0 97.4 78.0 97.8
-pin vb_cs1 metal1 0 22.0 0.4 23.0
-pin vb_cas1 metal4 0 38.0 0.4 41.0
-pin vss metal1 0 0 0.4 2.6
+# C4 to C6 1.5 um right of the drain strap (capm.11) and 1 um higher than
+# the other parts, tapped by a stub 2 um into the lowest top plate, so the
+# drain current stays off the plates' links
+set xload [expr {$down2 + 1.5 + $half(cload)}]
+set yload [expr {$::above + 1.0 + $tall(cload)}]
+place gersa_lna_cload $xload $yload
+lassign [terminal gersa_lna_cload $xload $yload plate] lx1 ly1 lx2 ly2
+area metal4 $down2 $dy1 [expr {$lx1 + 2.0}] [expr {$dy1 + 3.0}]
 
-# Save and write before the DRC run, because loading the DRC style drops the RPM layer from a later GDS
-save gersa_lna
-gds write gersa_lna.gds
+# R3, R4 right of C4 to C6, lower heads down to the rail, upper heads
+# (load_mid) to the bottom plate on metal3, which runs 1 um into the plate
+# and 0.1 um past R4's pads
+set xr3 [expr {$xload + $half(cload) + $::space + $half(rload)}]
+set xr4 [expr {$xr3 + 2 * $half(rload) + $::space}]
+set yr [expr {$::above + $tall(rload)}]
+lassign [terminal gersa_lna_cload $xload $yload bottomplate] lb1 lb2 lb3 lb4
+foreach xr [list $xr3 $xr4] {
+    place gersa_lna_rload $xr $yr
+    lassign [terminal gersa_lna_rload $xr $yr bottom] sx sy
+    area metal1 [expr {$sx - 2.5}] [expr {$::rail - 0.5}] [expr {$sx + 2.5}] $sy
+    lassign [terminal gersa_lna_rload $xr $yr top] ux uy
+    via 1 3 $ux $uy {*}$::wide
+}
+area metal3 [expr {$lb3 - 1.0}] [expr {$uy - $::pad}] [expr {$xr4 + 2.4}] [expr {$uy + $::pad}]
 
-# Check
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "gersa_lna DRC errors: [drc list count total]"
-puts [drc listall why]
+# Cell outline
+set width [expr {$xr4 + $half(rload) + $::edge}]
+set height [expr {max($yload + $tall(cload), [dict get $pair top]) + $::edge}]
+
+# Ground rail with a via1 array 0.6 um inside its edges
+area metal1 0 0 $width $::rail
+area metal2 0 0 $width $::rail
+via 1 2 [expr {$width / 2}] [expr {$::rail / 2}] [expr {$width - 1.2}] [expr {$::rail - 1.2}]
+
+# vb_cs1 (metal2) and vb_cas1 (metal4, 1 um inside C1's plate) up to the
+# top edge, each 1 um wide
+lassign [dict get $pair bias] tx ty
+lassign [dict get $pair cascode] bx1 by2
+area metal2 [expr {$tx - 0.5}] $ty [expr {$tx + 0.5}] $height
+area metal4 [expr {$bx1 + 1.0}] $by2 [expr {$bx1 + 2.0}] $height
+
+# Ports 0.4 um deep: signal and ground on the bottom edge (the decoupling
+# block), bias on the top edge (the mirror)
+set deep 0.4
+pin in_match metal4 [expr {$px1 + 0.5}] 0 [expr {$px1 + 3.5}] $deep
+pin gate1 metal3 $spine1 0 $spine2 $deep
+pin drain1 metal4 $down1 0 $down2 $deep
+pin vss metal2 0 0 $width $deep
+pin vb_cs1 metal2 [expr {$tx - 0.5}] [expr {$height - $deep}] [expr {$tx + 0.5}] $height
+pin vb_cas1 metal4 [expr {$bx1 + 1.0}] [expr {$height - $deep}] [expr {$bx1 + 2.0}] $height
+
+finish gersa_lna
 quit -noprompt
