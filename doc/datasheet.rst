@@ -113,10 +113,9 @@ Electrical characteristics
 The table lists every row of the specification and the project's own rows,
 from one run of `make signoff` (named in the table's first line). Rows
 marked "transistors, extracted blocks" simulate gersa_bias, gersa_mirror,
-gersa_lna and gersa_drv as the netlists extracted from their layouts
-(capacitance only), with gersa_decap, the routes between blocks and the
-routed sequencer as schematics and transistors, and estimated loads on the
-routes. Model rows come from the envelope model fitted at each corner to
+gersa_lna, gersa_drv, gersa_decap and the routed sequencer as the netlists
+extracted from their layouts (capacitance only), with the routes between
+blocks as schematics carrying estimated loads. Model rows come from the envelope model fitted at each corner to
 runs of the same extracted blocks. Worst is the worst of the five corners,
 or of the ten mismatch samples at tt, named beside it.
 
@@ -271,20 +270,20 @@ Layout
      - Area
      - Drawn by
    * - gersa_bias
-     - 20070 um2 (202 x 99 um)
+     - 5178 um2 (60.9 x 85.0 um)
      - layout/gersa_bias.tcl
    * - gersa_mirror
-     - 36086 um2 (181 x 199 um)
+     - 15860 um2 (142.6 x 111.2 um)
      - layout/gersa_mirror.tcl
    * - gersa_lna
-     - 9927 um2 (101.5 x 97.8 um)
+     - 10974 um2 (108.2 x 101.4 um)
      - layout/gersa_lna.tcl
    * - gersa_drv
-     - 11002 um2 (112.5 x 97.8 um)
+     - 13149 um2 (129.7 x 101.4 um)
      - layout/gersa_drv.tcl
    * - gersa_decap
-     - not drawn
-     -
+     - 67516 um2 (267.4 x 252.5 um)
+     - layout/gersa_decap.tcl
    * - gersa_seq
      - 60 x 60 um die of the OpenROAD flow
      - flow/config.mk
@@ -305,14 +304,16 @@ Layout
 
    gersa_drv
 
+.. figure:: plots/gersa_decap_layout.png
+
+   gersa_decap
+
 What was not run
 ----------------
 
 - No noise analysis was run, so the datasheet gives no noise figure.
 - S22 has no row. It was not measured in the run above.
-- gersa_decap is not drawn, and the routes between blocks carry estimated
-  loads. The sequencer's routed netlist is simulated as transistors without
-  its wiring parasitics.
+- The routes between blocks are not drawn and carry estimated loads.
 - CI draws its ten mismatch samples at tt only. The mirror error above
   was also drawn at ss_cold outside CI, and the document "Crossings and
   mismatch" holds 30 samples.
@@ -323,6 +324,10 @@ What was not run
   signoff/pending with their attempts.
 - The extraction gives capacitance only, so the stress surroundings of the
   replica and core fingers, the gate networks, the series metal of R1 and
-  the current density of the wires are in no figure above. They are listed
-  as open in signoff/pending.
+  RO and the current density of the wires are in no figure above. Each
+  block's design note holds them as hand calculations from the kit's
+  parameters, within the budgets of the architecture, and the stress of the
+  drawn replica and core fingers as schematic runs with sa and sb set
+  (design notes "Bias core layout", "Bias mirror layout", "Layout of the two RF stages" and
+  "Layout of the decoupling block").
 - Reliability, ESD and ageing were not simulated.

@@ -16,6 +16,15 @@ set ::cut {0 0.26 0.28 0.32 1.18}
 # strip only, so a via may be given its own growth across (x) and along (y).
 set ::grow {0 0.05 0.05 0.05 0.05}
 
+# Enter the output folder and delete only this block's cells, because the
+# other blocks share the folder and a stale cell would be loaded in place of a new one
+proc begin {name} {
+    cd build/layout
+    foreach stale [glob -nocomplain $name.mag ${name}_*.mag $name.gds] {
+        file delete $stale
+    }
+}
+
 # Draw one kit device into its own cell and read its terminals back
 proc device {name type params} {
     load $name

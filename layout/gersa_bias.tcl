@@ -2,13 +2,8 @@
 
 set here [file dirname [file normalize [info script]]]
 
-# Delete only this block's cells, because the other blocks share the folder
-cd build/layout
-foreach stale [glob -nocomplain gersa_bias.mag gersa_bias_*.mag gersa_bias.gds] {
-    file delete $stale
-}
-
 source [file join $here draw.tcl]
+begin gersa_bias
 
 # Core finger counts: the Kx device, the output copy and the 1x device
 set kx 64

@@ -2,13 +2,8 @@
 
 set here [file dirname [file normalize [info script]]]
 
-# Delete only this block's cells, because the other blocks share the folder
-cd build/layout
-foreach stale [glob -nocomplain gersa_decap.mag gersa_decap_*.mag gersa_decap.gds] {
-    file delete $stale
-}
-
 source [file join $here draw.tcl]
+begin gersa_decap
 
 # Kit devices: supply MIMs in columns, whose top plates the generator joins
 set mim sky130_fd_pr__cap_mim_m3_1
@@ -16,8 +11,8 @@ set branch sky130_fd_pr__res_high_po_5p73
 device gersa_decap_block $mim {w 22.21 l 22.21}
 device gersa_decap_clna $mim {w 30 l 30 ny 5}
 device gersa_decap_column $mim {w 30 l 30 ny 6}
-device gersa_decap_rlna $branch {w 5.73 l 0.5 nx 10}
-device gersa_decap_rdrv $branch {w 5.73 l 0.5 nx 28}
+device gersa_decap_rlna $branch {w 5.73 l 0.51 nx 10}
+device gersa_decap_rdrv $branch {w 5.73 l 0.51 nx 28}
 
 load gersa_decap
 select top cell

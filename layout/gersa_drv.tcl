@@ -2,13 +2,8 @@
 
 set here [file dirname [file normalize [info script]]]
 
-# Delete only this block's cells, because the other blocks share the folder
-cd build/layout
-foreach stale [glob -nocomplain gersa_drv.mag gersa_drv_*.mag gersa_drv.gds] {
-    file delete $stale
-}
-
 source [file join $here draw.tcl]
+begin gersa_drv
 source [file join $here stage.tcl]
 
 # Kit devices
@@ -95,27 +90,13 @@ via 2 3 $xload 2.0 [expr {$lb3 - $lb1 - 10.0}] 1.5
 set width [expr {$xload + $half(cload) + $::edge}]
 set height [expr {max($yload + $tall(cload), [dict get $pair top]) + $::edge}]
 
-# Ground rail with a via1 array 0.6 um inside its edges
-area metal1 0 0 $width $::rail
-area metal2 0 0 $width $::rail
-via 1 2 [expr {$width / 2}] [expr {$::rail / 2}] [expr {$width - 1.2}] [expr {$::rail - 1.2}]
+# Ground rail, bias lines and their ports
+frame $pair 2 $width $height
 
-# vb_cs2 (metal2) and vb_cas2 (metal4, 1 um inside Cbyp1's plate) up to
-# the top edge, each 1 um wide
-lassign [dict get $pair bias] tx ty
-lassign [dict get $pair cascode] bx1 by2
-area metal2 [expr {$tx - 0.5}] $ty [expr {$tx + 0.5}] $height
-area metal4 [expr {$bx1 + 1.0}] $by2 [expr {$bx1 + 2.0}] $height
-
-# Ports 0.4 um deep: signal and ground on the bottom edge (the decoupling
-# block), bias on the top edge (the mirror)
-set deep 0.4
-pin gate2 metal3 $spine1 0 $spine2 $deep
-pin drain2 metal4 $down1 0 $down2 $deep
-pin rf_out metal3 $out1 0 $out2 $deep
-pin vss metal2 0 0 $width $deep
-pin vb_cs2 metal2 [expr {$tx - 0.5}] [expr {$height - $deep}] [expr {$tx + 0.5}] $height
-pin vb_cas2 metal4 [expr {$bx1 + 1.0}] [expr {$height - $deep}] [expr {$bx1 + 2.0}] $height
+# Signal ports on the bottom edge, 0.4 um deep
+pin gate2 metal3 $spine1 0 $spine2 $::deep
+pin drain2 metal4 $down1 0 $down2 $::deep
+pin rf_out metal3 $out1 0 $out2 $::deep
 
 finish gersa_drv
 quit -noprompt

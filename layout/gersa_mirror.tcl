@@ -2,13 +2,8 @@
 
 set here [file dirname [file normalize [info script]]]
 
-# Delete only this block's cells, because the other blocks share the folder
-cd build/layout
-foreach stale [glob -nocomplain gersa_mirror.mag gersa_mirror_*.mag gersa_mirror.gds] {
-    file delete $stale
-}
-
 source [file join $here draw.tcl]
+begin gersa_mirror
 
 # Replica fingers of each stage, 1:40 of its 40 and 120 RF fingers
 array set replicas {1 1 2 3}

@@ -178,3 +178,24 @@ proc cascode {fet gate bypass narrow left floor} {
     return [dict create spine [list $spine1 0 $spine2 $hy] drain $drain outline $outline \
         bias [list $tx $ty] cascode [list $px1 $py2] top [expr {$ybypass + $by2}]]
 }
+
+# Ground rail along the bottom edge, with a via1 array 0.6 um inside its
+# edges, and the stage's two bias lines up to the top edge, each 1 um wide:
+# vb_cs on metal2 and vb_cas on metal4, 1 um inside the bypass plate. Ports
+# are 0.4 um deep, ground on the bottom edge (the decoupling block) and bias
+# on the top edge (the mirror).
+set ::deep 0.4
+proc frame {pair stage width height} {
+    area metal1 0 0 $width $::rail
+    area metal2 0 0 $width $::rail
+    via 1 2 [expr {$width / 2}] [expr {$::rail / 2}] [expr {$width - 1.2}] [expr {$::rail - 1.2}]
+
+    lassign [dict get $pair bias] tx ty
+    lassign [dict get $pair cascode] bx1 by2
+    area metal2 [expr {$tx - 0.5}] $ty [expr {$tx + 0.5}] $height
+    area metal4 [expr {$bx1 + 1.0}] $by2 [expr {$bx1 + 2.0}] $height
+
+    pin vss metal2 0 0 $width $::deep
+    pin vb_cs$stage metal2 [expr {$tx - 0.5}] [expr {$height - $::deep}] [expr {$tx + 0.5}] $height
+    pin vb_cas$stage metal4 [expr {$bx1 + 1.0}] [expr {$height - $::deep}] [expr {$bx1 + 2.0}] $height
+}

@@ -34,157 +34,157 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=Ccc4 model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 300 -130 0 0 {name=l19 sig_type=std_logic lab=drain1}
 C {lab_pin.sym} 300 -70 0 0 {name=l20 sig_type=std_logic lab=gate2}
 T {Supply branches} -100 100 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=Rdrv1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=Rdrv1 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 230 0 0 {name=l22 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} -20 200 0 0 {name=l23 sig_type=std_logic lab=vss}
 T {28 in parallel, 3.6 ohm, 20 mV at 5.5 mA, damps the supply lead} -20 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 200 0 0 {name=Rdrv2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 200 0 0 {name=Rdrv2 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 170 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 230 0 0 {name=l25 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 80 200 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=Rdrv3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=Rdrv3 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 170 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 230 0 0 {name=l28 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 180 200 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=Rdrv4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 200 0 0 {name=Rdrv4 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 170 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 230 0 0 {name=l31 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 280 200 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=Rdrv5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=Rdrv5 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 230 0 0 {name=l34 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 380 200 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=Rdrv6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 200 0 0 {name=Rdrv6 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 170 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 230 0 0 {name=l37 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 480 200 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=Rdrv7 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=Rdrv7 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 170 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 230 0 0 {name=l40 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 580 200 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=Rdrv8 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=Rdrv8 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 170 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 230 0 0 {name=l43 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 680 200 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=Rdrv9 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=Rdrv9 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 170 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 230 0 0 {name=l46 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 780 200 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=Rdrv10 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=Rdrv10 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 170 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 230 0 0 {name=l49 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 880 200 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=Rdrv11 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=Rdrv11 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 170 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 230 0 0 {name=l52 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 980 200 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 200 0 0 {name=Rdrv12 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 200 0 0 {name=Rdrv12 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 170 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 230 0 0 {name=l55 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 1080 200 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=Rdrv13 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=Rdrv13 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 230 0 0 {name=l58 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 1180 200 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=Rdrv14 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=Rdrv14 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 170 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 230 0 0 {name=l61 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 1280 200 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=Rdrv15 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=Rdrv15 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 230 0 0 {name=l64 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 1380 200 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=Rdrv16 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=Rdrv16 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 170 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 230 0 0 {name=l67 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 1480 200 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=Rdrv17 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=Rdrv17 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 170 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 230 0 0 {name=l70 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 1580 200 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1700 200 0 0 {name=Rdrv18 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 200 0 0 {name=Rdrv18 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 170 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 230 0 0 {name=l73 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 1680 200 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=Rdrv19 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=Rdrv19 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 170 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 230 0 0 {name=l76 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 1780 200 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1900 200 0 0 {name=Rdrv20 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 200 0 0 {name=Rdrv20 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 170 0 0 {name=l78 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 230 0 0 {name=l79 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 1880 200 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=Rdrv21 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=Rdrv21 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 170 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 230 0 0 {name=l82 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 1980 200 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 200 0 0 {name=Rdrv22 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 200 0 0 {name=Rdrv22 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 170 0 0 {name=l84 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 230 0 0 {name=l85 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 2080 200 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2200 200 0 0 {name=Rdrv23 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 200 0 0 {name=Rdrv23 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 170 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2200 230 0 0 {name=l88 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 2180 200 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2300 200 0 0 {name=Rdrv24 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 200 0 0 {name=Rdrv24 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 170 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2300 230 0 0 {name=l91 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 2280 200 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 200 0 0 {name=Rdrv25 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 200 0 0 {name=Rdrv25 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 170 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 230 0 0 {name=l94 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 2380 200 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2500 200 0 0 {name=Rdrv26 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2500 200 0 0 {name=Rdrv26 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 170 0 0 {name=l96 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 230 0 0 {name=l97 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 2480 200 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=Rdrv27 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=Rdrv27 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 170 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2600 230 0 0 {name=l100 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 2580 200 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2700 200 0 0 {name=Rdrv28 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2700 200 0 0 {name=Rdrv28 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 170 0 0 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2700 230 0 0 {name=l103 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 2680 200 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=Rlna1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=Rlna1 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 430 0 0 {name=l106 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} -20 400 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {10 in parallel, 10.1 ohm, 20 mV at 2.0 mA} -20 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 400 0 0 {name=Rlna2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 400 0 0 {name=Rlna2 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 370 0 0 {name=l108 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 430 0 0 {name=l109 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 80 400 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=Rlna3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=Rlna3 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 370 0 0 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 430 0 0 {name=l112 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 180 400 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 400 0 0 {name=Rlna4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 400 0 0 {name=Rlna4 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 370 0 0 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 430 0 0 {name=l115 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 280 400 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=Rlna5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=Rlna5 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 370 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 430 0 0 {name=l118 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 380 400 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 400 0 0 {name=Rlna6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 400 0 0 {name=Rlna6 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 370 0 0 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 430 0 0 {name=l121 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 480 400 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=Rlna7 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=Rlna7 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 370 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 430 0 0 {name=l124 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 580 400 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=Rlna8 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=Rlna8 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 370 0 0 {name=l126 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 430 0 0 {name=l127 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 680 400 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=Rlna9 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=Rlna9 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 430 0 0 {name=l130 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 780 400 0 0 {name=l131 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=Rlna10 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=Rlna10 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 370 0 0 {name=l132 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 430 0 0 {name=l133 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 880 400 0 0 {name=l134 sig_type=std_logic lab=vss}

@@ -96,11 +96,11 @@ Series resistance of the supply branches
 
 Extraction is capacitance only, so the metal in series with each branch
 resistor is held by this hand calculation (estimate). A unit of 5.73 um by
-0.5 um is 100.2 ohm at tt by the kit's model in
+0.51 um is 100.7 ohm at tt by the kit's model in
 $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_high_po.model.spice,
-whose body is 317.39 ohm/sq over a length of l + 0.247 um (41.4 ohm) and
+whose body is 317.39 ohm/sq over a length of l + 0.247 um (41.9 ohm) and
 whose heads are 345.83 ohm/sq over a length of 1 um and a width of
-w + 0.156 um (58.8 ohm). So Rlna is 10.0 ohm and Rdrv 3.58 ohm. The model's
+w + 0.156 um (58.8 ohm). So Rlna is 10.1 ohm and Rdrv 3.60 ohm. The model's
 head term stands for the heads and their poly contacts. Each head is taken up to metal4 by 96 mcon, 56 via1, 44 via2 and
 33 via3 (counted in build/layout/gersa_decap.gds at a2ed8af), 0.36 ohm with
 the contact resistances of sky130A.tech (mcon 9.3, via1 4.5, via2 and via3
@@ -112,7 +112,7 @@ from the port to the nearest unit plus a third of the row's length.
 =================================== ============ ============
 Item                                vdd_lna      vdd_drv
 =================================== ============ ============
-Branch resistor (tt)                10.0 ohm     3.58 ohm
+Branch resistor (tt)                10.1 ohm     3.60 ohm
 Two head stacks a unit, in parallel 0.072 ohm    0.026 ohm
 Branch bus to its port              0.029 ohm    0.081 ohm
 Metal in series                     0.10 ohm     0.11 ohm
@@ -123,20 +123,21 @@ The vdd bus adds almost nothing while the level above meets the vdd port
 along the bottom edge. Fed from one corner instead, it would add about
 0.0038 ohm a micron of its length to the branch that lies farther away.
 
-DRC and the 0.5 um branch resistors
------------------------------------
+Branch resistors at L = 0.51 um
+-------------------------------
 
-LVS matches and extraction runs, but Magic's DRC reports P+ poly.1a once
-for each branch resistor. The kit's generator draws a res_high_po body
-0.16 um shorter than its l (l_delta -0.08), so the schematic's L of 0.5 um
-gives a body of 0.34 um, under the 0.35 um that Magic's rule asks of
-xhrpoly in either direction, although the generator's own least l is
-0.5 um. KLayout's deck passes the same layout. Drawing the body at 0.35 um
-(l_delta -0.075) clears DRC, but Magic then extracts L = 0.51 um, which
-LVS refuses against 0.5 um (the match allows 1 %). A clean block needs the
-branch resistors at L = 0.51 um or more in the schematic. By the model
-above that raises each unit from 100.2 to 100.7 ohm (0.6 %, 0.06 ohm for
-Rlna and 0.02 ohm for Rdrv), because only the body term grows.
+The branch resistors were first drawn at L = 0.5 um, the generator's least
+length, and Magic's DRC reported P+ poly.1a once for each of them. The
+kit's generator draws a res_high_po body 0.16 um shorter than its l
+(l_delta -0.08), so L = 0.5 um gives a body of 0.34 um, under the 0.35 um
+that Magic's rule asks of xhrpoly in either direction. KLayout's deck
+passed the same layout. A body drawn at 0.35 um under L = 0.5 um extracts
+as L = 0.51 um, which LVS refuses against 0.5 um, so the schematic and the
+script both take L = 0.51 um. By the model above that raises each unit
+from 100.2 to 100.7 ohm (0.6 %, 0.06 ohm for Rlna and 0.02 ohm for Rdrv),
+because only the body term grows. `signoff run -j 1
+signoff/gersa_decap.toml --only drc,lvs,pex` then passed DRC, LVS and
+extraction in the work tree of the commit that makes the change.
 
 Failures met while drawing
 --------------------------

@@ -55,15 +55,20 @@ benches/leads.inc. `make ground-sweep` runs sparams with it from 0 to
 Each drawn block is a Magic script that places the kit's device generators
 (`make layout` writes build/layout/CELL.gds). The block's own configuration,
 signoff/CELL.toml, holds its DRC, its LVS and one row simulated with that
-block extracted, and signoff/gersa.toml simulates every row with all four
-blocks extracted together.
+block extracted, and signoff/gersa.toml simulates every row with all five
+blocks and the routed sequencer extracted together, so that signoff's
+table marks every row "met" rather than "met on the schematic". The
+sequencer's layout is the OpenROAD flow's final GDS, read into Magic cells
+by `make sequencer` (design note "Sequencer layout in the sign-off").
 
 | Block | Area | Picture |
 |---|---|---|
-| gersa_bias | 20070 um2 (202 x 99 um) | doc/plots/gersa_bias_layout.png |
-| gersa_mirror | 36086 um2 (181 x 199 um) | doc/plots/gersa_mirror_layout.png |
-| gersa_lna | 9927 um2 (101.5 x 97.8 um) | doc/plots/gersa_lna_layout.png |
-| gersa_drv | 11002 um2 (112.5 x 97.8 um) | doc/plots/gersa_drv_layout.png |
+| gersa_bias | 5178 um2 (60.9 x 85.0 um) | doc/plots/gersa_bias_layout.png |
+| gersa_mirror | 15860 um2 (142.6 x 111.2 um) | doc/plots/gersa_mirror_layout.png |
+| gersa_lna | 10974 um2 (108.2 x 101.4 um) | doc/plots/gersa_lna_layout.png |
+| gersa_drv | 13149 um2 (129.7 x 101.4 um) | doc/plots/gersa_drv_layout.png |
+| gersa_decap | 67516 um2 (267.4 x 252.5 um) | doc/plots/gersa_decap_layout.png |
+| gersa_seq | 3600 um2 (60 x 60 um) | the OpenROAD flow's die |
 
 ## Envelope model
 
