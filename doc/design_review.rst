@@ -364,8 +364,8 @@ The landed project was run from a clean clone and read as layout scripts,
 netlists, waveforms and measurement scripts, with extra runs of sparams on
 the extracted core over supply, temperature and mismatch. Cases F1 to F6,
 H1 and the bench part of G1, G3 and G5 are mended in the benches and the
-model. The layout cases L1 to L5, H2 and H3 are open. Each is a row of
-signoff/pending, which CI prints, and they are the next layout work.
+model. The layout cases L1 to L5 and H3 are mended in the layouts, and H2
+stays open in signoff/pending with its budget and three attempts.
 
 .. list-table::
    :header-rows: 1
@@ -467,35 +467,51 @@ signoff/pending, which CI prints, and they are the next layout work.
      - Replica and core fingers are islands outside the RF fingers'
        diffusion strips, which a netlist with sa = sb = 0 never sees.
      - high
-     - Open. Each replica and core finger goes in a shared-diffusion strip
-       at the RF pitch with dummy gates.
-     - signoff/pending (unseen_by_extraction).
+     - Each replica finger sits in the middle of a shared-diffusion strip
+       at the RF pitch between tied-off dummies (8 a side for the input
+       stage, 16 for the driver), and every core finger inside a
+       40-finger row of the bias array.
+     - Design notes "Bias mirror layout" (the mirror bench on the schematic
+       with sa, sb and sd set as drawn: error1 -0.28 %, error2 +0.43 %
+       against 2 %) and "Bias core layout" (startup with sa and sb set as
+       drawn: iref -1.3 %).
    * - L2
      - Gate fingers are fed from one end, about 16 ohm for the input stage
        and 10 ohm for the driver by hand calculation.
      - medium
-     - Open. Both ends fed through a gate bus, under 5 ohm a stage.
-     - signoff/pending (unseen_by_extraction).
+     - Every finger is contacted at both ends, and a gate bus at each end
+       is fed from straps on both sides: 4.5 ohm for the input stage and
+       2.4 ohm for the driver by hand calculation.
+     - Design note "Layout of the two RF stages".
    * - L3
      - The bias block is about 65 % empty, and R1's nets put about 7 % of
        R1 in series metal by hand calculation.
      - high
-     - Open. A two-dimensional common-centroid array beside the resistors,
-       and series metal under 0.5 % of R1.
-     - signoff/pending (unseen_by_extraction).
+     - A five-row common-centroid array of shared-diffusion strips beside
+       the core resistors (B A A B), with metal and vias in series of
+       0.24 % of R1 and 0.32 % of RO by hand calculation. The block is
+       5178 um2 against 20070 um2.
+     - Design note "Bias core layout", and the area row of the bias.
    * - L4
      - The driver's ground strap carries more than the kit's current
        density at ff 85 C by hand calculation.
      - medium
-     - Open. Straps sized for the ff 85 C current on two metals.
-     - signoff/pending (unseen_by_extraction).
+     - Ground rails of 4 um on metal1 and metal2, the input stage's drain
+       current off the MIM links, and ports on the edges that face the
+       next block. Every block's straps are within the kit's limits at
+       ff 85 C.
+     - The current-density tables of the design notes "Layout of the two
+       RF stages", "Bias mirror layout" and "Bias core layout", and the
+       supply bench at ff_hot (2.27 and 6.29 mA in the stages).
    * - L5
      - The bias and mirror scripts hold channel routers and repeated
        procedures.
      - medium
-     - Open. One via, device and terminal procedure, each net wired with
-       its own straps.
-     - signoff/pending (unseen_by_extraction).
+     - layout/draw.tcl holds the one via, device and terminal procedure
+       that every script uses, with the start and the finish. No script
+       holds a router, and every net is wired by its own straps.
+     - The scripts; `duplicates` over layout/ finds the two stage scripts'
+       device lists and two groups of bias devices of the same shape.
    * - H1
      - The open supply-sensitivity row gave figures of the schematic.
      - low
@@ -508,16 +524,20 @@ signoff/pending, which CI prints, and they are the next layout work.
      - S21 has one sigma of 0.90 dB at tt and 1.13 dB at ss_cold over ten
        mismatch samples.
      - medium
-     - Open. Larger replicas within the bias budget.
-     - signoff/pending (mismatch_s21_sigma), from `signoff sim
-       signoff/gersa.toml sparams --samples 10` at commit c51fb7a.
+     - Not met. The spread is budgeted by its causes, the core's 1x pair
+       and the two replicas, and three resizings on the schematic missed
+       0.7 dB at ss_cold within the bias current.
+     - Design note "S21 spread over mismatch", doc/crossings.rst and
+       signoff/pending (mismatch_s21_sigma), from `signoff sim
+       signoff/gersa.toml sparams` with ten samples at tt and ss_cold.
    * - H3
      - 20 of 26 rows are met only on the schematic, because gersa_decap
        and gersa_seq have no layout.
      - high
-     - Open. gersa_decap drawn with its own configuration, and the
-       sequencer's final GDS as its layout.
-     - signoff/pending (gersa_decap, gersa_seq_layout).
+     - The sequencer's final GDS, read into Magic cells, is its layout in
+       every row of the macro. gersa_decap is drawn with its own
+       configuration.
+     - Design note "Sequencer layout in the sign-off", signoff's table.
 
 Review of the plan after the drawn core
 ---------------------------------------
@@ -549,8 +569,10 @@ later layout and tuning work.
    * - G2
      - An S21 one sigma of 0.5 dB needs about 1.5 mA of bias and mirror.
      - medium
-     - Open. A budget of 0.7 dB one sigma within 0.5 mA.
-     - signoff/pending (mismatch_s21_sigma).
+     - A budget of 0.7 dB one sigma within 0.5 mA, which three resizings
+       missed.
+     - Design note "S21 spread over mismatch" and signoff/pending
+       (mismatch_s21_sigma).
    * - G3
      - A row at 0.5 nH of ground could not be met with one ground pin.
      - medium
