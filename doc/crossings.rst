@@ -116,11 +116,15 @@ share. The S21 and S11 rows still hold in every sample.
 S21 sigma against its budget
 ----------------------------
 
-Over the sign-off's ten samples, S21 has one sigma of 0.90 dB at tt
+Before the blocks were redrawn, S21 had one sigma of 0.90 dB at tt
 (`.ci/run` at 6dc1886) and 1.13 dB at ss_cold (`signoff sim
-signoff/gersa.toml sparams --corner ss_cold` at cc2d677) on the extracted
-core, against the 0.7 dB budget. Three resizings, drawn on copies of the
-schematic decks with the same seeds, gave at best 0.55 dB at tt and
-0.74 dB at ss_cold, and that one lost 2.1 dB of S21 at ss_cold, so the
-design keeps its sizes and the miss stays on the open list. The causes and
-the attempts are in the design note "S21 spread over mismatch".
+signoff/gersa.toml sparams --corner ss_cold` at cc2d677) over the
+sign-off's ten samples on the extracted core, against the 0.7 dB budget.
+Three resizings, drawn on copies of the schematic decks with the same
+seeds, gave at best 0.55 dB at tt and 0.74 dB at ss_cold, and that one
+lost 2.1 dB of S21 at ss_cold, so the design keeps its sizes. After the
+redraw, thirty samples on the extracted core give 0.74 dB at tt and
+0.92 dB at ss_cold (`signoff sim signoff/gersa.toml sparams --corner
+tt,ss_cold --samples 30` at fc3ad9c), and the miss stays on the open
+list. The causes and the attempts are in the design note "S21 spread over
+mismatch".

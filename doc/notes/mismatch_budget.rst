@@ -12,7 +12,7 @@ Spread as drawn
 ---------------
 
 Each figure is ten seeded samples (seeds 1 to 10), as the sign-off draws
-them.
+them, on the first layouts.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +43,40 @@ them.
      - 0.95 dB
      - the same run
 
-The extracted core spreads about 1.2 times as much as its schematic,
-because the same threshold errors meet the drawn parasitics.
+The blocks were then redrawn, with the replica and core fingers in
+shared-diffusion strips and dummies that add devices to each draw. On the
+redrawn extraction (`signoff sim signoff/gersa.toml sparams --corner
+tt,ss_cold` at fc3ad9c) the sign-off's ten samples read less than before,
+and thirty samples (`--samples 30`, the same run otherwise) read about as
+much as the schematic, so the ten-sample figure is a kind draw and not a
+smaller spread:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Ten samples
+     - Thirty samples
+   * - redrawn, extracted
+     - tt
+     - 17.70 dB, 17.10 to 18.73 dB, sigma 0.50 dB
+     - 17.47 dB, 16.06 to 18.98 dB, sigma 0.74 dB
+   * - redrawn, extracted
+     - ss_cold
+     - 17.31 dB, 16.59 to 18.56 dB, sigma 0.60 dB
+     - 17.03 dB, 15.22 to 18.89 dB, sigma 0.92 dB
+   * - redrawn, schematic
+     - tt
+     - 17.18 to 19.22 dB, sigma 0.73 dB
+     -
+   * - redrawn, schematic
+     - ss_cold
+     - 17.55 to 20.21 dB, sigma 0.93 dB
+     -
+
+Ten samples give a sigma to within about 30 % either way, so the thirty
+samples are the figure that this note compares with the budget.
 
 Causes
 ------
@@ -130,4 +162,5 @@ Attempt 1 moves the draws with its new devices, so its ten samples read no
 better, though the table above predicts 0.73 dB. Attempt 2 gets closest,
 but its longer core loses 2.1 dB of S21 at ss_cold, which is the tracking
 that the core exists for. The spread stays on the open list with the
-extracted figures, and the gain steps of a later mode trim what remains.
+thirty-sample figures of the redrawn extraction, and the gain steps of a
+later mode trim what remains.
