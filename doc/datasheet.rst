@@ -135,11 +135,10 @@ The bias has no trim, so each stage carries its designed ratio of iref
 (21.56 for the input stage, 59.30 for the driver) times one plus its
 mirror error. A positive error means more current than designed. The
 table gives each stage's error over ten fixed-seed mismatch samples of
-the mirror bench, on the extracted blocks with gersa_decap and the routes
-as schematic, at commit c87932e::
+the mirror bench, on the extracted blocks with the routes between blocks
+as schematic, at commit d6d03c5::
 
-   signoff sim signoff/gersa.toml mirror --corner tt --samples 10
-   signoff sim signoff/gersa.toml mirror --corner ss_cold --samples 10
+   signoff sim signoff/gersa.toml mirror --corner tt,ss_cold
 
 .. list-table::
    :header-rows: 1
@@ -151,24 +150,24 @@ as schematic, at commit c87932e::
      - Least and greatest sample
    * - Input stage (error1_pct)
      - tt
-     - +14.2 %
-     - 29.2 %
-     - +4.5 % and +32.9 %
+     - +8.8 %
+     - 11.9 %
+     - +3.5 % and +17.9 %
    * - Driver (error2_pct)
      - tt
-     - +6.0 %
-     - 18.7 %
-     - -5.6 % and +15.2 %
+     - +8.5 %
+     - 7.0 %
+     - +5.4 % and +13.4 %
    * - Input stage (error1_pct)
      - ss_cold
-     - +11.4 %
-     - 35.7 %
-     - -0.5 % and +34.2 %
+     - +4.9 %
+     - 14.3 %
+     - -1.3 % and +15.9 %
    * - Driver (error2_pct)
      - ss_cold
-     - +1.2 %
-     - 22.3 %
-     - -12.7 % and +12.1 %
+     - +4.2 %
+     - 8.5 %
+     - +0.3 % and +10.0 %
 
 Sigma is the standard deviation of the ten samples. The row "Bias mirror
 error" in the table above is the input stage's, which has the wider

@@ -11,7 +11,7 @@ device gersa_lna_fet sky130_fd_pr__nfet_01v8 [dict merge $::stage_fet {nf 40}]
 device gersa_lna_rgate sky130_fd_pr__res_high_po_0p69 {w 0.69 l 3.13}
 device gersa_lna_rterm sky130_fd_pr__res_high_po_5p73 {w 5.73 l 3}
 device gersa_lna_rload sky130_fd_pr__res_high_po_5p73 {w 5.73 l 3.1}
-device gersa_lna_cshunt sky130_fd_pr__cap_mim_m3_1 {w 13.5 l 13.5}
+device gersa_lna_cshunt sky130_fd_pr__cap_mim_m3_1 {w 12.5 l 12.5}
 device gersa_lna_cbypass sky130_fd_pr__cap_mim_m3_1 {w 25 l 25 ny 2}
 device gersa_lna_cload sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 ny 3}
 

@@ -106,7 +106,7 @@ def write_table(path, sweeps, label):
         "=" * len(title),
         "",
         "The sparams bench was run with the ground lead's inductance swept (--at ground_inductance)",
-        "and its 0.05 ohm kept, on the extracted blocks with gersa_decap and the routes as schematic.",
+        "and its 0.05 ohm kept, on the extracted blocks and routed sequencer, with the routes between blocks as schematic.",
         "K and delta are taken from 10 MHz to 10 GHz, S21 at 2.44 GHz and S11 from 2.40 to 2.48 GHz.",
         "Leads shorter than 0.1 nH are listed but do not bound the result.",
         "",

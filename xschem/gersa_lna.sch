@@ -52,8 +52,8 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 T {2.0 kohm, kept low because the gate charges Cin: within 3 mV 60 ns after enable at ss_cold} 160 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 60 0 0 {name=C3 model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
-T {0.37 pF: with Cin and the gate, the shunt C of the L-section} -320 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 60 0 0 {name=C3 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+T {0.32 pF: with Cin, the gate and its drawn bus, the shunt C of the L-section} -320 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -100 60 0 0 {name=R2
 W=5.73
 L=3

@@ -253,6 +253,34 @@ about what the lower gate resistance should return, since the plan review
 estimates the old gate networks at about 0.4 dB of S21; a capacitance-only
 extraction can show neither.
 
+Input match after the redraw
+----------------------------
+
+With every block drawn, the gate bus and the decoupling block's wiring
+add capacitance at the input, and the worst S11 at ss_hot rose to
+-9.3 dB against the -10 dB that GERSA architecture, section Budgets,
+designs for. The input match's shunt MIM C3 was therefore cut from
+13.5 um to 12.5 um a side (about 0.37 to 0.32 pF), in the schematic and the
+script alike. ``signoff sim -j 1 signoff/gersa.toml sparams --corner CORNER
+--samples 0`` with all five blocks and the sequencer extracted, in the work
+tree of the commit that makes the change:
+
+======== ===================== =====================
+Corner   C3 13.5 um            C3 12.5 um
+======== ===================== =====================
+tt       17.34 dB, -12.9 dB    17.51 dB, -16.8 dB
+ss_hot   17.98 dB, -9.3 dB     18.29 dB, -11.8 dB
+ss_cold  16.86 dB, -9.7 dB     17.16 dB, -12.4 dB
+ff_hot   15.02 dB, -18.6 dB    15.10 dB, -25.6 dB
+ff_cold  14.69 dB, -18.5 dB    14.77 dB, -23.9 dB
+======== ===================== =====================
+
+Each cell gives S21 at 2.44 GHz and the worst S11 from 2.40 to 2.48 GHz.
+A sweep of C3 in copies of the extracted decks put the best S11 near 11 um,
+but at 11 um and 11.6 um the script's placement met Magic's capm.11 or
+shorted in_match to vss, so 12.5 um, which draws clean and matches, was
+kept.
+
 Resistor models
 ---------------
 
