@@ -123,8 +123,8 @@ sign-off's ten samples on the extracted core, against the 0.7 dB budget.
 Three resizings, drawn on copies of the schematic decks with the same
 seeds, gave at best 0.55 dB at tt and 0.74 dB at ss_cold, and that one
 lost 2.1 dB of S21 at ss_cold, so the design keeps its sizes. After the
-redraw, thirty samples on the extracted core give 0.74 dB at tt and
-0.92 dB at ss_cold (`signoff sim signoff/gersa.toml sparams --corner
-tt,ss_cold --samples 30` at fc3ad9c), and the miss stays on the open
+redraw, thirty samples on the extracted core give 0.76 dB at tt and
+0.95 dB at ss_cold (`signoff sim signoff/gersa.toml sparams --corner
+tt,ss_cold --samples 30` at 3c13b8e), and the miss stays on the open
 list. The causes and the attempts are in the design note "S21 spread over
 mismatch".

@@ -44,12 +44,12 @@ them, on the first layouts.
      - the same run
 
 The blocks were then redrawn, with the replica and core fingers in
-shared-diffusion strips and dummies that add devices to each draw. On the
-redrawn extraction (`signoff sim signoff/gersa.toml sparams --corner
-tt,ss_cold` at fc3ad9c) the sign-off's ten samples read less than before,
-and thirty samples (`--samples 30`, the same run otherwise) read about as
-much as the schematic, so the ten-sample figure is a kind draw and not a
-smaller spread:
+shared-diffusion strips and dummies that add devices to each draw, and the
+input match retuned. On the redrawn extraction (`signoff sim
+signoff/gersa.toml sparams --corner tt,ss_cold` at 3c13b8e) the sign-off's
+ten samples read less than before, and thirty samples (`--samples 30`,
+the same run otherwise) read about as much as the schematic, so the
+ten-sample figure is a kind draw and not a smaller spread:
 
 .. list-table::
    :header-rows: 1
@@ -60,17 +60,17 @@ smaller spread:
      - Thirty samples
    * - redrawn, extracted
      - tt
-     - 17.70 dB, 17.10 to 18.73 dB, sigma 0.50 dB
-     - 17.47 dB, 16.06 to 18.98 dB, sigma 0.74 dB
+     - 17.22 to 18.85 dB, sigma 0.52 dB
+     - 17.64 dB, 16.14 to 19.26 dB, sigma 0.76 dB
    * - redrawn, extracted
      - ss_cold
-     - 17.31 dB, 16.59 to 18.56 dB, sigma 0.60 dB
-     - 17.03 dB, 15.22 to 18.89 dB, sigma 0.92 dB
-   * - redrawn, schematic
+     - 16.79 to 18.80 dB, sigma 0.63 dB
+     - 17.33 dB, 15.44 to 19.33 dB, sigma 0.95 dB
+   * - redrawn, schematic (fc3ad9c, C3 13.5 um)
      - tt
      - 17.18 to 19.22 dB, sigma 0.73 dB
      -
-   * - redrawn, schematic
+   * - redrawn, schematic (fc3ad9c, C3 13.5 um)
      - ss_cold
      - 17.55 to 20.21 dB, sigma 0.93 dB
      -
