@@ -275,7 +275,7 @@ Layout
      - 15860 um2 (142.6 x 111.2 um)
      - layout/gersa_mirror.tcl
    * - gersa_lna
-     - 10974 um2 (108.2 x 101.4 um)
+     - 10872 um2 (107.2 x 101.4 um)
      - layout/gersa_lna.tcl
    * - gersa_drv
      - 13149 um2 (129.7 x 101.4 um)

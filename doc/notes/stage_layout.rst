@@ -280,6 +280,7 @@ A sweep of C3 in copies of the extracted decks put the best S11 near 11 um,
 but at 11 um and 11.6 um the script's placement met Magic's capm.11 or
 shorted in_match to vss, so 12.5 um, which draws clean and matches, was
 kept.
+The smaller C3 narrows the input stage to 107.2 by 101.4 um (10872 um2).
 
 Resistor models
 ---------------

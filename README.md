@@ -65,7 +65,7 @@ by `make sequencer` (design note "Sequencer layout in the sign-off").
 |---|---|---|
 | gersa_bias | 5178 um2 (60.9 x 85.0 um) | doc/plots/gersa_bias_layout.png |
 | gersa_mirror | 15860 um2 (142.6 x 111.2 um) | doc/plots/gersa_mirror_layout.png |
-| gersa_lna | 10974 um2 (108.2 x 101.4 um) | doc/plots/gersa_lna_layout.png |
+| gersa_lna | 10872 um2 (107.2 x 101.4 um) | doc/plots/gersa_lna_layout.png |
 | gersa_drv | 13149 um2 (129.7 x 101.4 um) | doc/plots/gersa_drv_layout.png |
 | gersa_decap | 67516 um2 (267.4 x 252.5 um) | doc/plots/gersa_decap_layout.png |
 | gersa_seq | 3600 um2 (60 x 60 um) | the OpenROAD flow's die |
