@@ -96,15 +96,15 @@ shared ground lead"). A longer ground lead raises the gain and lowers the
 stability margin.
 
 The ground lead was swept from 0 to 0.5 nH in steps of 0.1 nH with the
-sparams bench at all five corners, on the extracted blocks with gersa_decap
-and the routes as schematic (document "Ground lead sweep",
-`make ground-sweep` at commit e2758d0). Up to 0.2 nH, K stays above 1 and S21
-within 1 dB of its 0.1 nH figure at every corner, so 0.2 nH is the largest
-ground inductance that you can give the macro. At 0.2 nH the least K is
-1.41 and S21 is 0.94 dB above its 0.1 nH figure, both at ss_hot, and the
-worst in-band S11 is -7.4 dB, close to the -7 dB limit. At 0.3 nH K falls
-to 0.74 at ss_hot. The sweep has no point between 0.2 and 0.3 nH, so keep
-the ground lead near 0.1 nH where you can (design note "Ground lead
+sparams bench at all five corners, on the extracted blocks and routed
+sequencer with the routes between blocks as schematic (document "Ground
+lead sweep", `make ground-sweep` at commit a225d47). Up to 0.2 nH, K stays
+above 1 and S21 within 1 dB of its 0.1 nH figure at every corner, so
+0.2 nH is the largest ground inductance that you can give the macro. At
+0.2 nH the least K is 1.32 and S21 is 0.94 dB above its 0.1 nH figure,
+both at ss_hot, and the worst in-band S11 is -8.1 dB. At 0.3 nH K falls to
+0.84 at ss_hot. The sweep has no point between 0.2 and 0.3 nH, so keep the
+ground lead near 0.1 nH where you can (design note "Ground lead
 inductance").
 
 Electrical characteristics
