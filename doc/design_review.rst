@@ -421,7 +421,7 @@ stays open in signoff/pending with its budget and three attempts.
        inductance").
      - the table "Ground lead sweep", from make ground-sweep, and the
        datasheet's largest ground inductance, 0.2 nH (make ground-sweep
-       at commit e2758d0).
+       at commit e2758d0, and 0.2 nH again at a225d47 after the redraw).
    * - F4
      - The chain bench spent 36 % of its run on a first wake that it
        never measured and carried a reference copy that moved by at most
