@@ -26,7 +26,7 @@ option klu
 * later on the slow ramp, so that the window that reaches the target is in
 * the record. A corner that never gets there runs to the end and gives no
 * figure.
-stop when v(rf_out) > 0.2266
+stop when v(rf_out) > 0.2300
 tran 20p 2160n 0 20p
 let v_source = v(source_emf)
 let v_out = v(rf_out)

@@ -56,15 +56,19 @@ low, which the two slow rates above bound.
 Step and stop
 -------------
 
-The transient steps at 20 ps and stops once rf_out exceeds 0.2266 V, which
-is 0.1 dB above the 0.224 V target (`stop when` ahead of the `tran` card).
+The transient steps at 20 ps and stops once rf_out exceeds 0.2300 V, which
+is 0.23 dB above the 0.224 V target (`stop when` ahead of the `tran` card).
 At every corner the target lies on the slow part of the ramp, where 0.1 dB
 of output takes about 20 ns, so the window that first reaches the target
 and the stress maxima up to it are inside the record. A corner whose
 output never reaches the stop level runs to 2.16 us and gives no figure.
-The output peak can pass 0.2266 V a little before the fundamental reaches
-0.224 V if the harmonics add to it, and such a run also gives no figure
-rather than a wrong one.
+The output peak can pass the stop level a little before the fundamental
+reaches 0.224 V if the harmonics add to it, and such a run gives no figure
+rather than a wrong one. With every block drawn this happened at ff_cold:
+the stop was then 0.2266 V (0.1 dB above the target), and the peak passed
+it while the fundamental was at 0.2234 V (`.ci/run` at 6b3afee), so the
+stop was raised to 0.2300 V. The ramp rises 0.23 dB in about 45 ns at its
+slow end, so the run grows by at most that.
 
 Before, the bench stepped at 10 ps to the end of the ramp at 2.16 us,
 about twice as far as the target at tt. On the extracted core
