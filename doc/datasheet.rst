@@ -316,7 +316,7 @@ What was not run
 - CI draws its ten mismatch samples at tt only. The mirror error above
   was also drawn at ss_cold outside CI, and the document "Crossings and
   mismatch" holds 30 samples.
-- S21 moves 0.82 to 1.07 dB over the supply range on the extracted core
+- S21 moves 0.84 to 1.07 dB over the supply range on the extracted core
   (tt, ss_cold and ff_hot) against a 0.5 dB design budget, and the bias
   output branch keeps 0.11 and 0.08 V over Vdsat at ss_cold and 1.62 V
   against a 0.15 V budget (schematic). Both are listed as open in
