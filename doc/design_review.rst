@@ -586,7 +586,7 @@ later layout and tuning work.
      - high
      - Open. The output tuning bank is the mode after every block is
        drawn.
-     - Later work, after the layout cases.
+     - signoff/pending (tuning_bank).
    * - G5
      - The run time was planned on a guess that the sequencer took about
        70 % of each chain time point.
@@ -599,3 +599,156 @@ later layout and tuning work.
        sequencer's bench.
      - Each bench's time at ss_cold in the README, and CI's printed time
        (README, section Results).
+
+Review of the split chain and the judged model
+----------------------------------------------
+
+The split chain benches and the judged model were run from a clean clone
+and read, with held-out transients of the enabled core and ground-lead
+runs. Only B6 is settled here; the others are open, each with its row in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Gear's rule at 20 ps reads the chain's tone 0.5 dB below AC, so the
+       1 dB settled check leaves a 0.8 dB slow mode unseen.
+     - high
+     - Open. The tone read within 0.1 dB of AC, settled_gap_db held to
+       0.3 dB, and a slow-mode test.
+     - signoff/pending (carrier_reading). settled_gap_db is 0.47 to
+       0.89 dB in the `.ci/run` at 8ccdce2.
+   * - B2
+     - The model's held-out run is its fitted run moved by 28 ns.
+     - high
+     - Open. The model judged on a re-wake after a short power_down pulse
+       and on a wake-up near -3 dBm output.
+     - signoff/pending (model_rewake).
+   * - B3
+     - A swept ground inductance does not reach the chain and model decks.
+     - medium
+     - Open. The run's value wins in every deck, with a test.
+     - signoff/pending (swept_ground_decks).
+   * - B4
+     - The model bench reads the transistors' gain at ready past its
+       record.
+     - medium
+     - Open. The record follows the sequencer's events, and a ready edge
+       past it gives no figure, with a test.
+     - signoff/pending (ready_past_record).
+   * - B5
+     - The gain dips up to 1 dB when fast_charge opens.
+     - high
+     - Open. A bias step bench with a 1.1 mV row, the cause found in the
+       mirror, and a trough row on the chain benches.
+     - signoff/pending (bias_step).
+   * - B6
+     - One ground lead sets the stability margin, with K below 1 at
+       0.3 nH.
+     - medium, reported
+     - None in this round. The largest ground lead is reported.
+     - make ground-sweep (table "Ground lead sweep", 0.2 nH at a225d47)
+       and the datasheet.
+
+Review of the plan after the split chain
+----------------------------------------
+
+The changed plan was worked through with cases B1 to B6. No limit
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Moving the filter-capacitor fault would leave no circuit fault on
+       the model.
+     - high
+     - The filter-capacitor fault stays on model_ready_error. The circuit
+       fault in the switches comes with the bias step bench.
+     - The planted faults of signoff/gersa.toml (filter_cap caught in the
+       `.ci/run` at 8ccdce2); signoff/pending (bias_step) for the new one.
+   * - P2
+     - A 2 mV bias budget is not a 0.2 dB dip.
+     - high
+     - Open. One figure a vb_cs node held to 1.1 mV.
+     - signoff/pending (bias_step).
+   * - P3
+     - At ss_cold the wake is set by the slow rise, not by the dip.
+     - high
+     - Open. The slow rise is its own item, and a 250 ns wake is a
+       stretch row.
+     - signoff/pending (bias_step); chain and chain_before print the wake
+       (284.9 and 257.1 ns at ss_cold in the `.ci/run` at 8ccdce2).
+   * - P4
+     - The run-time budget did not add up.
+     - high
+     - The first wake runs without the carrier, and only the circuit fault
+       on the model reruns the model bench.
+     - CI's printed time (33.4 min at 6dc1886, 38.5 min at 8ccdce2) and
+       the README's time table.
+   * - P5
+     - A re-wake after 100 ns of sleep cannot catch a wrong power-down
+       constant.
+     - medium
+     - Open. A re-wake after a pulse of a few power-down constants.
+     - signoff/pending (model_rewake).
+
+Review of the output tuning bank plan
+-------------------------------------
+
+The tuning bank's section of the plan was worked through with a
+switched-MIM branch. The bank is not built, so every case is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The bank's own row and its planted fault could not fail.
+     - high
+     - Open. The row is the centre's shift between the lowest and highest
+       codes, and the fault opens the largest branch.
+     - signoff/pending (tuning_bank).
+   * - T2
+     - The switch limits were written for the wrong node and corner.
+     - high
+     - Open. Gate pairs see at most the supply, and the off switch's drain
+       sits on a mid-rail tap.
+     - signoff/pending (tuning_bank).
+   * - T3
+     - The nominal code was not today's design, and the centre was
+       undefined.
+     - high
+     - Open. The centre is the S22 minimum, put at 2.44 GHz at tt by the
+       nominal code.
+     - signoff/pending (tuning_bank).
+   * - T4
+     - A 5 % range could not take up the corners.
+     - medium
+     - Open. Some code puts the centre within 2 % of 2.44 GHz at every
+       corner.
+     - signoff/pending (tuning_bank).
+   * - T5
+     - The bank's runs did not fit CI.
+     - medium
+     - Open. sparams at every code, compression at two codes at ff_cold
+       only, the rest in a make target.
+     - signoff/pending (tuning_bank).
