@@ -252,9 +252,13 @@ its configuration.
 | gersa_mirror | supply | ff_hot | 6.8 min (at ff_hot) | 40 |
 
 `.ci/run` on a clean clone with an empty HOME took 38.5 minutes (2307 s)
-at commit 8ccdce2, with every configuration at SIGNOFF PASS, and CI
-prints its own time on its last line. That is within the 40 minutes that
-CI should stay within, and 8.5 minutes over the 30-minute aim. The
+at commit 8ccdce2 and 41.3 minutes (2475 s) at dec4699, whose changes
+from 8ccdce2 are documents only, each with every configuration at SIGNOFF
+PASS, and CI prints its own time on its last line. The macro's rows took
+25.1 and 30.2 minutes of it on the same benches, so the time varies by
+about 3 minutes from run to run, and CI no longer stays within the 40
+minutes reliably (listed in signoff/pending). It is 8.5 to 11.3 minutes
+over the 30-minute aim. The
 attempts with these benches, and the run after every block was drawn:
 
 | Attempt | Commit | CI | Macro rows | Macro faults | Change |
