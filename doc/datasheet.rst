@@ -101,11 +101,16 @@ sequencer with the routes between blocks as schematic (document "Ground
 lead sweep", `make ground-sweep` at commit a225d47). Up to 0.2 nH, K stays
 above 1 and S21 within 1 dB of its 0.1 nH figure at every corner, so
 0.2 nH is the largest ground inductance that you can give the macro. At
-0.2 nH the least K is 1.32 and S21 is 0.94 dB above its 0.1 nH figure,
-both at ss_hot, and the worst in-band S11 is -8.1 dB. At 0.3 nH K falls to
-0.84 at ss_hot. The sweep has no point between 0.2 and 0.3 nH, so keep the
-ground lead near 0.1 nH where you can (design note "Ground lead
-inductance").
+0.2 nH, S21 is 0.94 dB above its 0.1 nH figure at ss_hot and the worst
+in-band S11 is -8.1 dB. The sweep drives stage_enable, fast_charge and
+power_down through 100 ohm from sources on the bench's ground, not from
+the sequencer's output cells on the macro's rails. The stage_enable
+switches sit in series with the gate bias lines vb_cs1 and vb_cs2, so the
+drive of these pins can move K near 10 GHz, and the sweep's K is not the
+margin of the macro in use; no sweep with the pins driven by the
+sequencer was run here. At 0.3 nH K falls to 0.84 at ss_hot. The sweep
+has no point between 0.2 and 0.3 nH, so keep the ground lead near 0.1 nH
+where you can (design note "Ground lead inductance").
 
 Electrical characteristics
 --------------------------
@@ -146,7 +151,7 @@ as schematic, at commit d6d03c5::
    * - Stage
      - Corner
      - Mean
-     - 3 sigma
+     - 3 sigma of the ten
      - Least and greatest sample
    * - Input stage (error1_pct)
      - tt
@@ -169,9 +174,18 @@ as schematic, at commit d6d03c5::
      - 8.5 %
      - +0.3 % and +10.0 %
 
-Sigma is the standard deviation of the ten samples. The row "Bias mirror
-error" in the table above is the input stage's, which has the wider
-spread.
+Sigma is the standard deviation of the ten samples, and ten samples
+understate this spread. The mirror bench's 30 seeded samples at tt in the
+document "Crossings and mismatch" (`make mismatch` at commit a86c3cb, with
+gersa_mirror then a schematic) give a sigma of 7.8 % for the input stage
+and 4.7 % for the driver, taken against the first circuit's ratios (25 and
+68.75 times iref). Against the present ratios the same currents spread
+16 % wider, a sigma of about 9.0 % and 5.4 % and a 3 sigma of about 27 %
+and 16 %, more than twice the ten samples' figures. No 30-sample draw was
+made at ss_cold. Take the spread of the stage currents from the 30
+samples, and the ten samples above for their mean, least and greatest
+only. The row "Bias mirror error" in the table above is the input
+stage's, which has the wider spread.
 
 Wake-up
 -------

@@ -107,6 +107,8 @@ def write_table(path, sweeps, label):
         "",
         "The sparams bench was run with the ground lead's inductance swept (--at ground_inductance)",
         "and its 0.05 ohm kept, on the extracted blocks and routed sequencer, with the routes between blocks as schematic.",
+        "Its control pins are driven through 100 ohm from sources on the bench's ground (power_down and fast_charge low,",
+        "stage_enable at the supply), not by the sequencer's output cells on the macro's rails.",
         "K and delta are taken from 10 MHz to 10 GHz, S21 at 2.44 GHz and S11 from 2.40 to 2.48 GHz.",
         "Leads shorter than 0.1 nH are listed but do not bound the result.",
         "",

@@ -79,6 +79,24 @@ SOURCES = {
 }
 NO_CORNER = ("seq_bench", "seq_flow")
 
+# The mirror bench's 30 seeded samples at tt (document "Crossings and mismatch",
+# make mismatch at a86c3cb) spread twice as wide as the sign-off's ten or more, so
+# a 3 sigma row of the mirror error drawn from fewer samples says so beside it.
+WIDER_DRAW = 30
+WIDER_SIGMA = {
+    "mirror.error_pct": "7.8 %",
+    "mirror.error1_pct": "7.8 %",
+    "mirror.error2_pct": "4.7 %",
+}
+
+
+def wider_draw(figure, samples):
+    """What the wider draw gives, beside a mirror error row of fewer samples."""
+    if figure not in WIDER_SIGMA or samples >= WIDER_DRAW:
+        return ""
+    return (f"; {samples} samples understate this spread, and {WIDER_DRAW} samples at tt give sigma "
+            f"{WIDER_SIGMA[figure]} against the first ratio, in the datasheet's section \"Bias mirror error\"")
+
 
 def number(text):
     try:
@@ -122,6 +140,8 @@ def figures(rows, values, abouts):
             corner = row["where"].split(",")[0]
             worst = f"mean {number(f'{mean:.4g}')}{unit}, 3 sigma {number(f'{spread:.4g}')}{unit}"
             where = f"{corner}, {samples.group(1)} samples" if samples else corner
+            if samples:
+                where += wider_draw(figure, int(samples.group(1)))
         table.append({
             "name": name,
             "about": re.sub(r"\s*\((transistors|model|layout|routed)[^)]*\)$", "", row["about"]),

@@ -107,5 +107,17 @@ about = "Input stage mirror error, untrimmed, mean and 3 sigma (transistors, rep
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     text = (tmp_path / "table.rst").read_text()
-    assert "mean 14.2 %, 3 sigma 29.18 % (tt, 10 samples)" in text
+    assert "mean 14.2 %, 3 sigma 29.18 % (tt, 10 samples; 10 samples understate this spread, and 30 samples at tt " \
+        "give sigma 7.8 % against the first ratio" in text
     assert "-14.975" not in text
+
+
+@pytest.mark.parametrize("figure, samples, remark", [
+    ("mirror.error_pct", 10, "sigma 7.8 %"),
+    ("mirror.error2_pct", 10, "sigma 4.7 %"),
+    ("mirror.error1_pct", 30, ""),
+    ("sparams.s21_db", 10, ""),
+])
+def test_wider_draw_beside_a_narrow_mirror_row(figure, samples, remark):
+    text = results_table.wider_draw(figure, samples)
+    assert (remark in text and "understate" in text) if remark else text == ""

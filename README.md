@@ -150,7 +150,7 @@ From extracted layout, make signoff at 8ccdce2.
 | S21 change at 2.44 GHz from -40 to 85 C, typical process, 1.8 V | at most 2 dB | 0.9432 dB | 0.9433 dB (tt) | transistors, extracted blocks |
 | S21 at 2.44 GHz over mismatch samples | at least 9 dB |  | 17.22 dB (tt sample 7) | transistors, extracted blocks |
 | Worst S11 from 2.40 to 2.48 GHz over mismatch samples | at most -7 dB |  | -16.01 dB (tt sample 9) | transistors, extracted blocks |
-| Bias mirror error, untrimmed, mean and 3 sigma | reported |  | mean 8.286 %, 3 sigma 10.38 % (tt, 10 samples) | transistors, extracted blocks |
+| Bias mirror error, untrimmed, mean and 3 sigma | reported |  | mean 8.286 %, 3 sigma 10.38 % (tt, 10 samples; 10 samples understate this spread, and 30 samples at tt give sigma 7.8 % against the first ratio, in the datasheet's section "Bias mirror error") | transistors, extracted blocks |
 | Gain compression at -3 dBm output, one transient | at most 1 dB | 0.1603 dB | 0.1978 dB (ff_cold) | transistors, extracted blocks |
 | Power-down release to output envelope within 1 dB of settled | at most 400 ns | 207 ns | 284.9 ns (ss_cold) | transistors, extracted blocks |
 | Power-down supply current at fast process, 1.98 V, 85 C | at most 2 uA |  | 0.1399 uA (ff_hot) | transistors, extracted blocks |
@@ -182,8 +182,8 @@ From extracted layout, make signoff at 8ccdce2.
 | Input stage supply current, typical | at most 2 mA | 1.886 mA | 1.885 mA (tt) | transistors, extracted blocks |
 | Driver stage supply current, typical | at most 5.5 mA | 5.198 mA | 5.198 mA (tt) | transistors, extracted blocks |
 | Bias and mirror supply current together, typical | at most 0.5 mA | 0.4508 mA | 0.4508 mA (tt) | transistors, extracted blocks |
-| Input stage mirror error, untrimmed, mean and 3 sigma | reported |  | mean 8.286 %, 3 sigma 10.38 % (tt, 10 samples) | transistors, extracted blocks |
-| Driver stage mirror error, untrimmed, mean and 3 sigma | reported |  | mean 8.537 %, 3 sigma 7.038 % (tt, 10 samples) | transistors, extracted blocks |
+| Input stage mirror error, untrimmed, mean and 3 sigma | reported |  | mean 8.286 %, 3 sigma 10.38 % (tt, 10 samples; 10 samples understate this spread, and 30 samples at tt give sigma 7.8 % against the first ratio, in the datasheet's section "Bias mirror error") | transistors, extracted blocks |
+| Driver stage mirror error, untrimmed, mean and 3 sigma | reported |  | mean 8.537 %, 3 sigma 7.038 % (tt, 10 samples; 10 samples understate this spread, and 30 samples at tt give sigma 4.7 % against the first ratio, in the datasheet's section "Bias mirror error") | transistors, extracted blocks |
 | Area of the decoupling and DC-block network | reported |  | 67516 um2 (the bounding box of gersa_decap) | layout |
 | Area of the routed sequencer | reported |  | 3600 um2 (the bounding box of gersa_seq) | layout |
 
