@@ -118,14 +118,16 @@ sim-tt: all
 	@for bench in $(BENCHES); do echo "== $$bench"; signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Sign off the macro and each drawn block, the block runs beside the macro's.
-# The macro asks for more runs than there are cores, because signoff splits
-# them between its planted faults, which run last, and at -j 8 each model
-# fault ran its five corners two at a time.
+# The macro's eight runs and the blocks' two load the eight cores by at most
+# a quarter more: at -j 12 beside them, fourteen runs stretched compression
+# at ff_cold past its 20 minutes (design note "Bench run times", section
+# Runs beside each other). At -j 8 signoff gives the filter-capacitor fault
+# fewer of its five model corners at a time than at -j 12.
 signoff: all
 	@mkdir -p build/logs
 	@status=0; \
 	label="extracted layout, make signoff at $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unversioned tree')$$(git diff --quiet HEAD 2>/dev/null || echo ' with changes')"; \
-	signoff run -j 12 $(CONFIG) > build/logs/$(notdir $(CONFIG)).log 2>&1 & macro=$$!; \
+	signoff run -j 8 $(CONFIG) > build/logs/$(notdir $(CONFIG)).log 2>&1 & macro=$$!; \
 	for config in $(BLOCK_CONFIGS); do \
 	    signoff run -j 2 $$config > build/logs/$$(basename $$config).log 2>&1 || status=1; \
 	    echo "== signoff run $$config"; cat build/logs/$$(basename $$config).log; \

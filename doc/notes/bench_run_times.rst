@@ -183,3 +183,26 @@ gersa_mirror's configuration, where only the mirror is extracted.
 
 The split of a chain time point between gersa_rf and the routed
 sequencer is measured in the design note "Cost of a chain time point".
+
+Runs beside each other
+----------------------
+
+`make signoff` ran the macro's configuration at `signoff run -j 12` and
+the block configurations at `-j 2` beside it, fourteen ngspice runs on
+the eight cores. `.ci/run` on a clean clone of ff62dcb, on a machine of
+the same kind with eight cores, ended SIGNOFF FAIL on the macro: its
+compression run at ff_cold had not finished after the bench's 20 minutes.
+The same run alone (`signoff sim -j 1 signoff/gersa.toml compression
+--corner ff_cold`, at ff62dcb on an idle machine) took 7.7 minutes and
+gave the figure of the last passing CI, 0.1978 dB, so the deck did not
+hang. Beside the thirteen other runs, the four corners that finished took
+12.9 to 19.6 minutes, two to three times their time alone, and the chain
+runs 22 to 24 minutes of their 30. The whole CI took 3051 s, against 2475 s
+at dec4699 with the same benches, so this machine runs these decks about a
+quarter slower than the ones before it.
+
+The bench's `minutes` is its budget at ss_cold in the architecture, so it
+stays. The macro now runs at `-j 8`, and with the blocks' two runs beside
+it the cores carry at most ten runs. The filter-capacitor fault then gets
+fewer model corners at a time, which lengthens the faults.
+
