@@ -194,15 +194,22 @@ the same kind with eight cores, ended SIGNOFF FAIL on the macro: its
 compression run at ff_cold had not finished after the bench's 20 minutes.
 The same run alone (`signoff sim -j 1 signoff/gersa.toml compression
 --corner ff_cold`, at ff62dcb on an idle machine) took 7.7 minutes and
-gave the figure of the last passing CI, 0.1978 dB, so the deck did not
-hang. Beside the thirteen other runs, the four corners that finished took
-12.9 to 19.6 minutes, two to three times their time alone, and the chain
-runs 22 to 24 minutes of their 30. The whole CI took 3051 s, against 2475 s
-at dec4699 with the same benches, so this machine runs these decks about a
-quarter slower than the ones before it.
+gave the figure of the results table (make signoff at 8ccdce2),
+0.1978 dB, so the deck did not hang. Beside the thirteen other runs, the four corners that finished took
+12.9 to 19.6 minutes, and the chain runs 22 to 24 minutes of their 30. The
+whole CI took 3051 s, 23 % more than the 2475 s at dec4699 with the same
+benches.
 
 The bench's `minutes` is its budget at ss_cold in the architecture, so it
 stays. The macro now runs at `-j 8`, and with the blocks' two runs beside
-it the cores carry at most ten runs. The filter-capacitor fault then gets
-fewer model corners at a time, which lengthens the faults.
+it the cores carry at most ten runs. `.ci/run` on a clean clone of 0af7a76
+on the same machine ended SIGNOFF PASS in every configuration. Compression
+took 9.7 to 11.4 minutes at tt, ss_hot and ss_cold, which started first,
+and 14.8 and 16.2 minutes at ff_hot and ff_cold, which ran beside the
+chain_before runs: ff_cold kept 3.8 of its 20 minutes, twice its time
+alone, so a slower machine would need less load still. The chain runs
+took 16.6 to 17.9 minutes. The filter-capacitor fault now runs its model
+corners two at a time, so the faults took 21.1 minutes against 11.5, the
+macro's rows 42.7 minutes against 38.0, and the whole CI 3921 s (65.4
+minutes).
 

@@ -258,7 +258,13 @@ PASS, and CI prints its own time on its last line. The macro's rows took
 25.1 and 30.2 minutes of it on the same benches, so the time varies by
 about 3 minutes from run to run, and CI no longer stays within the 40
 minutes reliably (listed in signoff/pending). It is 8.5 to 11.3 minutes
-over the 30-minute aim. The
+over the 30-minute aim. On a slower machine of the same kind, with eight
+cores, `.ci/run` at ff62dcb (documents only changed from dec4699) took
+50.9 minutes and failed, because compression at ff_cold ran past its 20
+minutes while fourteen runs shared the cores. With the macro at `-j 8`,
+CI at 0af7a76 passed on that machine in 65.4 minutes, with 3.8 minutes
+left to that run (design note "Bench run times", section Runs beside each
+other). The
 attempts with these benches, and the run after every block was drawn:
 
 | Attempt | Commit | CI | Macro rows | Macro faults | Change |
@@ -268,6 +274,7 @@ attempts with these benches, and the run after every block was drawn:
 | 2 | d132e74 | 44.4 min | 34.5 min | 8.7 min | `signoff run -j 12` on the macro, so that each model fault runs four corners at a time |
 | 3 | 6dc1886 | 33.4 min | 24.3 min | 7.6 min | the chain benches' carrier on only for the re-wake, the first wake at a 50 ps step; the model's settling slip caught on the sequencer's bench, so only the filter-capacitor fault reruns the model bench |
 | drawn | 8ccdce2 | 38.5 min | 25.1 min | 12.2 min | gersa_decap and the routed sequencer extracted in every row, and gersa_decap's own configuration |
+| load | 0af7a76 | 65.4 min | 42.7 min | 21.1 min | `signoff run -j 8` on the macro, so that at most ten runs share the eight cores, after fourteen runs timed out compression at ff_cold at ff62dcb (50.9 min, SIGNOFF FAIL), on a machine slower than the runs above |
 
 The build and tests take about 1.5 minutes, and the five block
 configurations run one after another beside the macro's rows and end
