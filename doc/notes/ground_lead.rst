@@ -16,13 +16,10 @@ ground_inductance=...`, which overrides the parameter of leads.inc) and
 writes doc/ground_lead_table.rst. At every corner, each 0.1 nH step adds
 0.3 to 1.0 dB of S21 and lowers the least K sharply.
 
-Like every sparams run, the sweep drives stage_enable, fast_charge and
-power_down through 100 ohm from sources on the bench's ground, not from
-the sequencer's output cells behind the macro's leads. The stage_enable
-switches sit in series with vb_cs1 and vb_cs2, so the drive of these pins
-can move K near 10 GHz: the K figures below are the bench's, not the
-margin of the macro in use, and no sweep with the pins driven by the
-sequencer was run.
+The K figures below are those of the sparams bench, whose control pins
+are not driven by the sequencer (document "Ground lead sweep"), so they
+are not the margin of the macro in use (datasheet, section "Operating
+conditions").
 
 .. list-table:: Ground lead sweep, extracted blocks, make ground-sweep at a225d47
    :header-rows: 1
